@@ -21,9 +21,16 @@ convert: one 16-period conversion of a DC input on the whole macro
 .param vin=0
 .param vicm=0.6
 
+* simulator tolerances
+* The charge tolerance sets the step at every logic edge, so 0.1 pC (ten times the default) cuts the
+* run time about threefold. The current tolerance, gmin and the node shunts are raised because the
+* step control stalled at DAC and flash switching events on VREF with the defaults.
+.option reltol=1e-3 chgtol=1e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12
+
 * supplies
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
+* Both supplies ramp up from zero, so the run starts from a power-up and not from an operating point.
+vvdda vdda 0 pwl(0 0 20n {vdd})
+vvddd vddd 0 pwl(0 0 20n {vdd})
 
 * reference and inputs through their source impedances
 vvref vref_src 0 {vref}
@@ -68,7 +75,7 @@ cl_busy busy 0 10f
 .control
 save v(valid) v(code_13) v(code_12) v(code_11) v(code_10) v(code_9) v(code_8) v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) i(vvdda) i(vvddd) i(vvref) v(vdda) v(vddd) v(vref)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(inp_src) v(inn_src)
-tran 1n 19.9u
+tran 5n 19.9u uic
 
 * code at VALID
 meas tran tvalid when v(valid)=0.5 rise=1
@@ -87,9 +94,10 @@ meas tran bit10 find v(code_10) at=$&tcode
 meas tran bit11 find v(code_11) at=$&tcode
 meas tran bit12 find v(code_12) at=$&tcode
 meas tran bit13 find v(code_13) at=$&tcode
-let code = 1*(bit0 > 0.5) + 2*(bit1 > 0.5) + 4*(bit2 > 0.5) + 8*(bit3 > 0.5) + 16*(bit4 > 0.5) + 32*(bit5 > 0.5) + 64*(bit6 > 0.5) + 128*(bit7 > 0.5) + 256*(bit8 > 0.5) + 512*(bit9 > 0.5) + 1024*(bit10 > 0.5) + 2048*(bit11 > 0.5) + 4096*(bit12 > 0.5) + 8192*(bit13 > 0.5)
-meas tran vin_applied find v(inp_src,inn_src) at=1u
-let code_err = abs(code - (600*vin_applied + 535.5))
+let code = 1*(bit0 gt 0.5) + 2*(bit1 gt 0.5) + 4*(bit2 gt 0.5) + 8*(bit3 gt 0.5) + 16*(bit4 gt 0.5) + 32*(bit5 gt 0.5) + 64*(bit6 gt 0.5) + 128*(bit7 gt 0.5) + 256*(bit8 gt 0.5) + 512*(bit9 gt 0.5) + 1024*(bit10 gt 0.5) + 2048*(bit11 gt 0.5) + 4096*(bit12 gt 0.5) + 8192*(bit13 gt 0.5)
+meas tran vinp_applied find v(inp_src) at=1u
+meas tran vinn_applied find v(inn_src) at=1u
+let code_err = abs(code - (600*(vinp_applied - vinn_applied) + 535.5))
 
 * power over the 16 periods before VALID
 let tstart = tvalid - 16u

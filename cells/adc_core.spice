@@ -7,6 +7,11 @@
 * power-down complement
 xinv_en en pd vdda vssa sg13g2_inv_1
 
+* reference decoupling
+* 7.3 pF holds VREF within about 30 mV of its pin through each DAC charge step and
+* returns it with a 1.5 ns time constant through the 200 Ohm source
+xcref vref vssa cap_cmim w=70u l=70u
+
 * references
 xbias vdda vssa pd ib1 ib2 vbc bias
 xvcm  vref vssa en vcm vcm

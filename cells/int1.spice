@@ -1,0 +1,133 @@
+* ------------------------------------------------------------------------
+* int1.spice  first integrator with sampling network and DAC1
+* ------------------------------------------------------------------------
+
+.subckt int1 vdda vssa vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b
++ tops tops_b bots bots_b topi topi_b boti boti_b dacp dacp_b dacn dacn_b
++ dacs dacs_b rst rst_b
+
+* ------------------------------------------------------------------------
+* OTA and CMFB
+* ------------------------------------------------------------------------
+* sump collects the P-side caps and drives x1p through ci1p, so it is the
+* inverting input
+xota   sumn  sump  x1p   x1n   cmc   ib1   vdda  vssa  pd    ota1
+xcmfb  x1p   x1n   cmc   vcm   vbc   p1    p1b   p2    p2b   pd  vdda vssa cmfb_sc
+
+* ------------------------------------------------------------------------
+* integrating caps and reset
+* ------------------------------------------------------------------------
+xci1p  sump  x1p   cap_cmim w=100u l=100u
+xci1n  sumn  x1n   cap_cmim w=100u l=100u
+
+* plain reset at VCM, NMOS alone
+xrstp  x1p   rst   sump  vssa  sg13_lv_nmos w=4u  l=0.13u
+xrstn  x1n   rst   sumn  vssa  sg13_lv_nmos w=4u  l=0.13u
+
+* ------------------------------------------------------------------------
+* cap tops
+* ------------------------------------------------------------------------
+* small top switch to limit signal-dependent sampling charge
+xtopsp tp    tops  vcm   vssa  sg13_lv_nmos w=2u  l=0.13u
+xtopsn tn    tops  vcm   vssa  sg13_lv_nmos w=2u  l=0.13u
+
+* 10u keeps the Ron pole of the 1.3 pF branch above 250 MHz at slow
+xtopip tp    topi  sump  vssa  sg13_lv_nmos w=10u l=0.13u
+xtopin tn    topi  sumn  vssa  sg13_lv_nmos w=10u l=0.13u
+
+* ------------------------------------------------------------------------
+* input caps, 5 x 100 fF a side
+* ------------------------------------------------------------------------
+xcinp1 tp    bp    cap_cmim w=8.11u l=8.11u
+xcinp2 tp    bp    cap_cmim w=8.11u l=8.11u
+xcinp3 tp    bp    cap_cmim w=8.11u l=8.11u
+xcinp4 tp    bp    cap_cmim w=8.11u l=8.11u
+xcinp5 tp    bp    cap_cmim w=8.11u l=8.11u
+xcinn1 tn    bn    cap_cmim w=8.11u l=8.11u
+xcinn2 tn    bn    cap_cmim w=8.11u l=8.11u
+xcinn3 tn    bn    cap_cmim w=8.11u l=8.11u
+xcinn4 tn    bn    cap_cmim w=8.11u l=8.11u
+xcinn5 tn    bn    cap_cmim w=8.11u l=8.11u
+
+* input switches
+* 4 x the minimum gate, which has 1.8 kOhm at mid-rail at typical. At slow both devices
+* run out of drive near mid-rail, where an 8x gate already reaches 198 kOhm.
+xbotsp vinp  bp    bots  bots_b  vdda  vssa  tg wn=8u wp=24u
+xbotsn vinn  bn    bots  bots_b  vdda  vssa  tg wn=8u wp=24u
+* bottoms shorted at the input common mode
+xboti  bp    bn    boti  boti_b  vdda  vssa  tg wn=8u wp=24u
+
+* ------------------------------------------------------------------------
+* DAC1, 8 x 100 fF a side
+* ------------------------------------------------------------------------
+xcup1  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup2  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup3  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup4  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup5  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup6  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup7  tp    dp    cap_cmim w=8.11u l=8.11u
+xcup8  tp    dp    cap_cmim w=8.11u l=8.11u
+xcun1  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun2  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun3  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun4  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun5  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun6  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun7  tn    dn    cap_cmim w=8.11u l=8.11u
+xcun8  tn    dn    cap_cmim w=8.11u l=8.11u
+
+* bottoms to VSSA, NMOS alone
+xdvsp  dp    dacp  vssa  vssa  sg13_lv_nmos w=4u  l=0.13u
+xdvsn  dn    dacn  vssa  vssa  sg13_lv_nmos w=4u  l=0.13u
+
+* bottoms to VREF
+* 4 x the minimum gate: 5 kOhm at 0.5 V at slow
+xdvrp  vref  dp    dacn  dacn_b  vdda  vssa  tg wn=8u wp=24u
+xdvrn  vref  dn    dacp  dacp_b  vdda  vssa  tg wn=8u wp=24u
+
+* bottoms shorted, near 0.25 V
+xdacs  dp    dacs  dn    vssa  sg13_lv_nmos w=4u  l=0.13u
+
+* ------------------------------------------------------------------------
+* wire loads
+* ------------------------------------------------------------------------
+xcw_vinp    vinp    vssa  cparasitic c=10f
+xcw_vinn    vinn    vssa  cparasitic c=10f
+xcw_vref    vref    vssa  cparasitic c=10f
+xcw_vcm     vcm     vssa  cparasitic c=10f
+xcw_x1p     x1p     vssa  cparasitic c=10f
+xcw_x1n     x1n     vssa  cparasitic c=10f
+xcw_pd      pd      vssa  cparasitic c=5f
+xcw_ib1     ib1     vssa  cparasitic c=5f
+xcw_vbc     vbc     vssa  cparasitic c=5f
+xcw_cmc     cmc     vssa  cparasitic c=3f
+xcw_sump    sump    vssa  cparasitic c=8f
+xcw_sumn    sumn    vssa  cparasitic c=8f
+xcw_tp      tp      vssa  cparasitic c=8f
+xcw_tn      tn      vssa  cparasitic c=8f
+xcw_bp      bp      vssa  cparasitic c=6f
+xcw_bn      bn      vssa  cparasitic c=6f
+xcw_dp      dp      vssa  cparasitic c=6f
+xcw_dn      dn      vssa  cparasitic c=6f
+xcw_p1      p1      vssa  cparasitic c=5f
+xcw_p1b     p1b     vssa  cparasitic c=5f
+xcw_p2      p2      vssa  cparasitic c=5f
+xcw_p2b     p2b     vssa  cparasitic c=5f
+xcw_tops    tops    vssa  cparasitic c=5f
+xcw_tops_b  tops_b  vssa  cparasitic c=5f
+xcw_bots    bots    vssa  cparasitic c=5f
+xcw_bots_b  bots_b  vssa  cparasitic c=5f
+xcw_topi    topi    vssa  cparasitic c=5f
+xcw_topi_b  topi_b  vssa  cparasitic c=5f
+xcw_boti    boti    vssa  cparasitic c=5f
+xcw_boti_b  boti_b  vssa  cparasitic c=5f
+xcw_dacp    dacp    vssa  cparasitic c=5f
+xcw_dacp_b  dacp_b  vssa  cparasitic c=5f
+xcw_dacn    dacn    vssa  cparasitic c=5f
+xcw_dacn_b  dacn_b  vssa  cparasitic c=5f
+xcw_dacs    dacs    vssa  cparasitic c=5f
+xcw_dacs_b  dacs_b  vssa  cparasitic c=5f
+xcw_rst     rst     vssa  cparasitic c=5f
+xcw_rst_b   rst_b   vssa  cparasitic c=5f
+.ends int1

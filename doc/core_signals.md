@@ -65,7 +65,7 @@ The ports of each cell are listed in order.
 |---|---|
 | tg | a b g gb vdda vssa (parameters wn, wp) |
 | ota1, ota2 | inp inn outp outn cmc ib vdda vssa pd |
-| cmfb_sc | outp outn cmc vcm vbc p1 p1b p2 p2b pd |
+| cmfb_sc | outp outn cmc vcm vbc p1 p1b p2 p2b pd vdda vssa |
 | int1 | vdda vssa vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b tops tops_b bots bots_b topi topi_b boti boti_b dacp dacp_b dacn dacn_b dacs dacs_b rst rst_b |
 | int2 | vdda vssa x1p x1n x2p x2n vref vcm pd ib2 vbc p1 p1b p2 p2b t2s t2s_b b2s b2s_b t2i t2i_b b2i b2i_b dp2_0 dp2_0_b … dp2_6 dp2_6_b dn2_0 dn2_0_b … dn2_6 dn2_6_b rst rst_b |
 | sacmp | inp inn ck q qb vdda vssa |

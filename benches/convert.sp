@@ -22,10 +22,10 @@ convert: one 16-period conversion of a DC input on the whole macro
 .param vicm=0.6
 
 * simulator tolerances
-* The charge tolerance sets the step at every logic edge, so 0.1 pC (ten times the default) cuts the
-* run time about threefold. The current tolerance, gmin and the node shunts are raised because the
-* step control stalled at DAC and flash switching events on VREF with the defaults.
-.option reltol=1e-3 chgtol=1e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12
+* The charge tolerance sets the step at every logic edge, so 0.1 pC cuts the run time about threefold
+* against the project's tolerances. Some runs still stall at a DAC switching edge on VREF with either
+* solver. KLU passed one such stall of the sparse solver and is kept while the cause is open.
+.option reltol=1e-3 chgtol=1e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 klu
 
 * supplies
 * Both supplies ramp up from zero, so the run starts from a power-up and not from an operating point.

@@ -147,7 +147,8 @@ echo "width_ns = $&width_ns"
 echo "p1d_delay_ns = $&p1d_delay_ns"
 echo "edge_ns = $&edge_ns"
 echo "latch_margin_ns = $&latch_margin_ns"
-echo "t2i_glitch_v = $&t2i_glitch_v"
+let t2i_glitch_mv = 1000*t2i_glitch_v
+echo "t2i_glitch_mv = $&t2i_glitch_mv"
 echo "t2i_delay_ns = $&t2i_delay_ns"
 echo "t2i_end_ns = $&t2i_end_ns"
 .endc

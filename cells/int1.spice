@@ -51,7 +51,7 @@ xcinn5 tn    bn    cap_cmim w=8.11u l=8.11u
 
 * input switches
 * 4 x the minimum gate, which has 1.8 kOhm at mid-rail at typical. At slow both devices
-* run out of drive near mid-rail, where an 8x gate already reaches 198 kOhm.
+* run out of drive near mid-rail, where this gate reaches 47 kOhm.
 xbotsp vinp  bp    bots  bots_b  vdda  vssa  tg wn=8u wp=24u
 xbotsn vinn  bn    bots  bots_b  vdda  vssa  tg wn=8u wp=24u
 * bottoms shorted at the input common mode

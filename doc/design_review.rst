@@ -60,8 +60,11 @@ that covers it. A run named here is one of the benches of the sign-off configura
        inside the φ2 loop or on the input settles too slowly.
      - fatal
      - One common mode of 0.35 V for both OTAs, CI1 of 15 pF, C21 of 1.875 pF, and input and C21
-       switches sized for 5 kΩ or less over the signal range at the slow corner.
-     - settle and convert at slow, ota1_loop at every corner, the switch table in doc/switches.md
+       switches sized for 5 kΩ or less over the signal range at the slow corner. The input switches
+       are transmission gates for now and still have a dead band near mid-rail at slow. The
+       bootstrapped switches that removed it were taken out while a simulator stall was chased.
+     - settle and convert at slow, ota1_loop at every corner, the switch table in doc/switches.md,
+       project row int1_ron_input (open, listed in signoff/pending)
    * - R8
      - A ladder cut at the VREF end drops 6.7 % of the ladder voltage at the slow corner and moves the
        outer thresholds by 20 mV.
@@ -125,7 +128,7 @@ A second reading of the plan and the specification raised two more cases.
      - Every enable first passes a latch that is transparent while P2 is high. An enable that gates a
        φ2 line passes a second latch, transparent while P1 is high, after it. The second latch then sees
        a change only after P2 has risen, which is after P1 has fallen.
-     - swdrv (cells/swdrv.spice), phases bench, convert at every corner
+     - swdrv (cells/swdrv.spice), phases bench (project row enable_latch), convert at every corner
    * - S2
      - A controller that drops REQ when it sees the one-cycle VALID is seen by the logic with REQ still
        high at the next edge, which starts an unwanted conversion that can mix two inputs.

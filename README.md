@@ -91,3 +91,48 @@ the sign-off command `signoff`. Two commands do all the set-up on a fresh machin
 and fast corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. A row not met yet stays in signoff/pending with its figure and reason, and
 the verdict is then SIGNOFF OPEN.
+
+## 6. Results
+
+The first cut is a schematic on transistors, with estimated wire loads, run by the benches of
+signoff/adc.toml. Figures from two runs are given. Run A is `.ci/run` (the whole `signoff run`) in a
+clean clone of commit 3a37634, which was stopped once its single-run benches had finished. Run B is
+`signoff sim signoff/adc.toml convert ota1_loop ota2_loop bias_start flash phases` on the commit that
+holds this README, after the convert bench moved to the KLU solver. The fast conversions of run B had
+not finished when this was written. Each figure is the worst over the
+corners and inputs that its row names, and every source is the schematic.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| convert_typical | ≤ 4 codes | 0.5 to 1.5 codes in the four runs that finished, not met because the 0.45 V run stopped on a simulator stall | typical | B |
+| convert_corners | ≤ 6 codes | 0.5 codes at slow −0.15 V, not met because slow −0.45, 0.2 and 0.45 V stopped on the same stall | all | B |
+| power | ≤ 1.0 mW | 0.45 mW in every typical run that finished | typical | B |
+| x1 peak (R6, printed only) | | 0.405 V differential at −0.45 V | typical | B |
+| noise | ≤ 60 µV | 28.9 µV (kT/C 15.6 µV, ota1 24.3 µV, an estimate from .noise) | slow, 105 °C | A |
+| offset | ±6 mV (mean ± 3σ, 10 samples) | mean −0.18 mV, σ 1.72 mV | typical | A |
+| settling | ≤ 0.02 % | 0.117 %, not met | slow | A |
+| pd_current | ≤ 5 µA | 2.85 µA | fast | A |
+| wake_bias | ≤ 1 % | 0.0016 % | slow | A |
+| wake_cm | ≤ 5 mV | 2.17 mV | slow | A |
+| int1_ron_input (project) | ≤ 5 kΩ | 46.9 kΩ, not met | slow | A |
+| ota1_pm, ota1_cm_pm | ≥ 60°, ≥ 45° | 61.2° (fast), 121.1° (slow) | all | B |
+| ota2_pm, ota2_cm_pm | ≥ 60°, ≥ 45° | 63.0° (fast), 138.1° (slow) | all | B |
+| bias_start | ≤ 1 % | 0.026 %, worst of eight initial states | slow | B |
+| ota1_reset_pm, ota2_reset_pm (project) | ≥ 45° | 82.7°, 55.2° | fast | B |
+| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | B |
+| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | B |
+| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.45 ns (fast), 56.3 ns (slow), 0.09 mV (fast) | all | B |
+| sndr, inl, agree | | not built (model) | | |
+| logic and flow rows | | not built | | |
+
+The rows not met and the parts not built are listed with their reasons in signoff/pending, which CI
+prints.
+
+## 7. Simulation time
+
+A 16-period conversion of the whole macro (tmadc with the logic in d_cosim, about 890 MOS) simulates
+19.9 µs of transient. In run A the three typical conversions that finished took about 28 minutes of
+wall time each while eight simulations shared the eight cores, far over the target of 8 minutes on
+one core. The convert bench relaxes the charge tolerance to 0.1 pC to get there. Some conversions
+stop on a step-control stall at a DAC switching edge with either the sparse solver or KLU, whose
+cause is still open (doc/failures/convert-timestep.md).

@@ -15,3 +15,9 @@ The input switches and the bottom-plate short are bootstrapped NMOS switches (`i
 the gate about VDDA above the input. The input switch now has 0.13 kΩ to 0.35 kΩ from 0.05 V to 1.03 V at
 slow. The bottom short uses a 2 µm device, because it is bootstrapped from the P side alone and its
 turn-on charge differs between the sides by the input.
+
+## 3. Status
+
+The bootstrapped switches were taken out while a stall of the whole-converter simulation was chased
+(see convert-timestep.md), so the current int1 uses 8/24 µm transmission gates again and the dead band
+at slow is open.

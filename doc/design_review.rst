@@ -135,5 +135,6 @@ A second reading of the plan and the specification raised two more cases.
      - serious
      - One cycle (HOLD) follows VALID, and REQ is sampled at its end to choose between RESET and IDLE.
        A REQ dropped on VALID ends the request.
-     - logic bench in tests/rtl (drops REQ on VALID and checks that the macro sleeps, and holds REQ
-       for back-to-back conversions)
+     - sequence testbench in tests/rtl, run by make test and by the project row logic_sequence
+       (drops REQ on VALID and checks that the macro sleeps, and holds REQ for back-to-back
+       conversions)

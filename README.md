@@ -122,6 +122,7 @@ corners and inputs that its row names, and every source is the schematic.
 | int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | B |
 | flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | B |
 | phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.45 ns (fast), 56.3 ns (slow), 0.09 mV (fast) | all | B |
+| logic_sequence (project) | 0 failures | 0 | typical | `signoff sim signoff/adc.toml sequence` |
 | sndr, inl, agree | | not built (model) | | |
 | logic and flow rows | | not built | | |
 

@@ -105,7 +105,7 @@ corners and inputs that its row names, and every source is the schematic.
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | convert_typical | ≤ 4 codes | 0.5 to 1.5 codes in the four runs that finished, not met because the 0.45 V run stopped on a simulator stall | typical | B |
-| convert_corners | ≤ 6 codes | 0.5 codes at slow −0.15 V, not met because slow −0.45, 0.2 and 0.45 V stopped on the same stall | all | B |
+| convert_corners | ≤ 6 codes | 0.5 codes at slow −0.15 V, not met because slow −0.45, 0.2 and 0.45 V and fast 0.45 V stopped on the same stall | all | B |
 | power | ≤ 1.0 mW | 0.45 mW in every typical run that finished | typical | B |
 | x1 peak (R6, printed only) | | 0.405 V differential at −0.45 V | typical | B |
 | noise | ≤ 60 µV | 28.9 µV (kT/C 15.6 µV, ota1 24.3 µV, an estimate from .noise) | slow, 105 °C | A |
@@ -131,7 +131,7 @@ prints.
 
 ## 7. Simulation time
 
-A 16-period conversion of the whole macro (tmadc with the logic in d_cosim, about 890 MOS) simulates
+A 16-period conversion of the whole macro (tmadc with the logic in d_cosim, about 920 MOS) simulates
 19.9 µs of transient. In run A the three typical conversions that finished took about 28 minutes of
 wall time each while eight simulations shared the eight cores, far over the target of 8 minutes on
 one core. The convert bench relaxes the charge tolerance to 0.1 pC to get there. Some conversions

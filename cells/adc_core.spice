@@ -8,8 +8,9 @@
 xinv_en en pd vdda vssa sg13g2_inv_1
 
 * reference decoupling
-* 7.3 pF holds VREF within about 30 mV of its pin through each DAC charge step and
-* returns it with a 1.5 ns time constant through the 200 Ohm source
+* 7.3 pF holds VREF within about 30 mV of its pin through a DAC1 charge step (0.2 pC),
+* about 100 mV through the DAC2 step (0.7 pC), and returns it with a 1.5 ns time
+* constant through the 200 Ohm source, well inside the 55 ns phase
 xcref vref vssa cap_cmim w=70u l=70u
 
 * references

@@ -50,8 +50,9 @@ xb2i   bp    bn    b2i   b2i_b  vdda  vssa  tg wn=8u wp=24u
 * ------------------------------------------------------------------------
 * DAC2, 7 pairs of 200 fF
 * ------------------------------------------------------------------------
-* the VSSA side needs only an NMOS, the VREF side a minimum gate, which
-* settles 200 fF to 1e-4 within one phase at slow
+* the VSSA side needs only an NMOS, the VREF side a minimum gate. It has
+* 28.7 kOhm at 0.5 V at slow, so 200 fF reaches 1e-4 in about 53 ns, which
+* leaves almost no margin in the 56 ns phase there
 xcdp0  tp     dacp0  cap_cmim w=11.49u l=11.49u
 xcdn0  tn     dacn0  cap_cmim w=11.49u l=11.49u
 xmdpp0 dacp0 dp2_0  vssa   vssa  sg13_lv_nmos w=1u l=0.13u

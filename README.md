@@ -126,6 +126,10 @@ corners and inputs that its row names, and every source is the schematic.
 | sndr, inl, agree | | not built (model) | | |
 | logic and flow rows | | not built | | |
 
+The power figure is the mean of VDDA, VDDD and VREF power over the 16 periods. VDDD feeds only the
+transistor buffers between the logic and the core, because the logic runs in d_cosim and draws no
+power in the simulation, so the power of the synthesised logic is not in it.
+
 The rows not met and the parts not built are listed with their reasons in signoff/pending, which CI
 prints.
 

@@ -18,7 +18,7 @@ rows of the table below are therefore missed at slow.
 
 The table gives the on-resistance of each switch over its signal range at slow. It was measured with
 1 mV across the switch. The input gate figure comes from the sign-off run of CI, the others from the
-first-cut runs below. The input switches were measured in a transient with their gate line
+`signoff sim` runs named below. The input switches were measured in a transient with their gate line
 clocked at 8 MHz (bench settle), and the others in a DC sweep (bench ota1_loop), each run as
 `signoff sim signoff/adc.toml BENCH --corner slow`.
 

@@ -22,10 +22,24 @@ convert: one 16-period conversion of a DC input on the whole macro
 .param vicm=0.6
 
 * simulator tolerances
-* The charge tolerance sets the step at every logic edge, so 0.1 pC cuts the run time about threefold
-* against the project's tolerances. Some runs still stall at a DAC switching edge on VREF with either
-* solver. KLU passed one such stall of the sparse solver and is kept while the cause is open.
-.option reltol=1e-3 chgtol=1e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 klu
+* The charge, current and gmin floors are raised because the charge floor sets the step at every
+* logic edge and costs about threefold in run time at the kit's defaults. ngspice scales chgtol by
+* reltol, so the floor is 1e-17 C, far below the 0.8 fC of one code on Cin.
+.option chgtol=1e-13 abstol=1e-11 gmin=1e-11
+
+* step breakpoints
+* Each pulse corner is a breakpoint, where ngspice cuts the step to a tenth of the corner spacing.
+* The corners cover 1.5 ns to 9 ns after every CLK edge, where a phase launches, so no step spans
+* the whole gate cascade of a launch: a Newton solve across it diverges in the OSDI devices and
+* the run stops. They drive nothing of the macro.
+vbp1 bp1 0 pulse(0 1 1.5n 0.5n 0.5n 0.5n 62.5n)
+vbp2 bp2 0 pulse(0 1 3.5n 0.5n 0.5n 0.5n 62.5n)
+vbp3 bp3 0 pulse(0 1 5.5n 0.5n 0.5n 0.5n 62.5n)
+vbp4 bp4 0 pulse(0 1 7.5n 0.5n 0.5n 0.5n 62.5n)
+rbp1 bp1 0 1meg
+rbp2 bp2 0 1meg
+rbp3 bp3 0 1meg
+rbp4 bp4 0 1meg
 
 * supplies
 * Both supplies ramp up from zero, so the run starts from a power-up and not from an operating point.

@@ -12,18 +12,18 @@ xmen_p enb   en    vdda  vdda  sg13_lv_pmos w=0.6u l=0.13u
 * phase 1 nor: clk low, phase 2 delayed low, enabled
 * 2u PMOS in a stack of three against 0.5u NMOS, near-equal edges
 xm1n_a n1    clk   vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
-xm1n_b n1    fb2   vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
+xm1n_b n1    fb2r  vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xm1n_c n1    enb   vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xm1p_a n1sa  enb   vdda  vdda  sg13_lv_pmos w=2u   l=0.13u
-xm1p_b n1sb  fb2   n1sa  vdda  sg13_lv_pmos w=2u   l=0.13u
+xm1p_b n1sb  fb2r  n1sa  vdda  sg13_lv_pmos w=2u   l=0.13u
 xm1p_c n1    clk   n1sb  vdda  sg13_lv_pmos w=2u   l=0.13u
 
 * phase 2 nor: clk high, phase 1 delayed low, enabled
 xm2n_a n2    clkb  vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
-xm2n_b n2    fb1   vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
+xm2n_b n2    fb1r  vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xm2n_c n2    enb   vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xm2p_a n2sa  enb   vdda  vdda  sg13_lv_pmos w=2u   l=0.13u
-xm2p_b n2sb  fb1   n2sa  vdda  sg13_lv_pmos w=2u   l=0.13u
+xm2p_b n2sb  fb1r  n2sa  vdda  sg13_lv_pmos w=2u   l=0.13u
 xm2p_c n2    clkb  n2sb  vdda  sg13_lv_pmos w=2u   l=0.13u
 
 * phase 1 drivers
@@ -70,6 +70,20 @@ xc1f   fb1   vssa  cap_cmim w=10.5u l=10.5u
 xr2f   p2d   fb2   vssa  rppd w=0.5u l=40u
 xc2f   fb2   vssa  cap_cmim w=10.5u l=10.5u
 
+* restoring pairs on the delay outputs
+* The slow RC tail must never drive a NOR input, because a step landing on the NOR trip then
+* launches a whole phase at once and ngspice 45 cannot recover a failed Newton step of the
+* OSDI devices there. The 0.3u/0.9u input stage trips within 5 mV of the NOR input that it
+* replaces at every corner, so the gap keeps its corner tracking.
+xm1rn  fb1i  fb1   vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u
+xm1rp  fb1i  fb1   vdda  vdda  sg13_lv_pmos w=0.9u l=0.13u
+xm1sn2 fb1r  fb1i  vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
+xm1sp2 fb1r  fb1i  vdda  vdda  sg13_lv_pmos w=1u   l=0.13u
+xm2rn  fb2i  fb2   vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u
+xm2rp  fb2i  fb2   vdda  vdda  sg13_lv_pmos w=0.9u l=0.13u
+xm2sn2 fb2r  fb2i  vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
+xm2sp2 fb2r  fb2i  vdda  vdda  sg13_lv_pmos w=1u   l=0.13u
+
 * wire load
 xcw_clk  clk  vssa cparasitic c=3f
 xcw_clkb clkb vssa cparasitic c=2f
@@ -87,6 +101,10 @@ xcw_dl1  dl1  vssa cparasitic c=1f
 xcw_dl2  dl2  vssa cparasitic c=1f
 xcw_fb1  fb1  vssa cparasitic c=2f
 xcw_fb2  fb2  vssa cparasitic c=2f
+xcw_fb1i fb1i vssa cparasitic c=1f
+xcw_fb2i fb2i vssa cparasitic c=1f
+xcw_fb1r fb1r vssa cparasitic c=1f
+xcw_fb2r fb2r vssa cparasitic c=1f
 xcw_p1   p1   vssa cparasitic c=20f
 xcw_p1b  p1b  vssa cparasitic c=20f
 xcw_p1d  p1d  vssa cparasitic c=10f

@@ -138,3 +138,40 @@ A second reading of the plan and the specification raised two more cases.
      - sequence testbench in tests/rtl, run by make test and by the project row logic_sequence
        (drops REQ on VALID and checks that the macro sleeps, and holds REQ for back-to-back
        conversions)
+
+3. Review of the first-cut converter
+------------------------------------
+
+The first converter on transistors was reviewed from its netlists, benches, sign-off configuration and
+logs. The findings fixed so far are below. The remaining findings of that review (R16 to R20 and R22 to
+R27, on the switches, the loop and start-up benches and the noise estimate) are not fixed yet, and the
+rows that they touch stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - Five of 15 conversions stopped on 'Timestep too small' about 4 ns after a CLK edge. The step
+       that fails spans the launch of a phase (restoring stage, NOR, phase drivers, switch drivers and
+       switches in one Newton solve), an iterate of the OSDI devices, which have no voltage limiting,
+       runs out of range and turns NaN, and every retry starts from it. The slow RC tail of the phase
+       generator drove the NOR inputs directly.
+     - fatal
+     - A restoring pair of small inverters between each RC node and its NOR input, with a trip within
+       5 mV of the NOR's at every corner. The convert deck sets no reltol and xtrtol is 7. Because the
+       pair and a 500 ps step cap still stopped at typical 0.45 V (4.0668 µs), the deck places step
+       breakpoints every 0.5 ns from 1.5 ns to 9 ns after each CLK edge instead of the cap.
+     - convert at every corner and input, each run finishing; phases bench (phase_gap, phase_width);
+       doc/failures/convert-timestep.md
+   * - R21
+     - The convert deck set reltol to 1e-3, ten times the project's, so its figures could not show a
+       one-code agreement.
+     - serious
+     - The deck sets no reltol. Its charge, current and gmin floors stay, with their reason in the deck.
+     - convert at every corner

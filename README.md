@@ -95,25 +95,26 @@ the verdict is then SIGNOFF OPEN.
 ## 6. Results
 
 The first cut is a schematic on transistors, with estimated wire loads, run by the benches of
-signoff/adc.toml. Figures from two runs are given. Run A is `.ci/run` (the whole `signoff run`) in a
-clean clone of commit 3a37634, which was stopped once its single-run benches had finished. Run B is
-`signoff sim signoff/adc.toml convert ota1_loop ota2_loop bias_start flash phases` on the commit that
-holds this README, after the convert bench moved to the KLU solver. The fast conversions of run B had
-not finished when this was written. Each figure is the worst over the
-corners and inputs that its row names, and every source is the schematic.
+signoff/adc.toml. Run A is `.ci/run` in a clean clone of commit 3a37634, stopped once its single-run
+benches had finished. Run C is `signoff sim signoff/adc.toml convert --corner C --at
+vin=-0.45,-0.15,0,0.2,0.45` for each of the three corners, and `signoff sim signoff/adc.toml pd wake
+phases`, on the circuits of the commit that holds this README, with the restoring pairs in phasegen and
+the step breakpoints of the convert deck. All 15 conversions of run C ran to their end. Rows whose
+benches did not change since run A keep the figure of run A or of the earlier run B (README of commit
+8a09e8c). A whole `.ci/run` of this commit was not run in the session. Every source is the schematic.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| convert_typical | ≤ 4 codes | 0.5 to 1.5 codes in the four runs that finished, not met because the 0.45 V run stopped on a simulator stall | typical | B |
-| convert_corners | ≤ 6 codes | 0.5 codes at slow −0.15 V, not met because slow −0.45, 0.2 and 0.45 V and fast 0.45 V stopped on the same stall | all | B |
-| power | ≤ 1.0 mW | 0.45 mW in every typical run that finished | typical | B |
-| x1 peak (R6, printed only) | | 0.405 V differential at −0.45 V | typical | B |
+| convert_typical | ≤ 4 codes | 0.5 to 1.5 codes, five inputs | typical | C |
+| convert_corners | ≤ 6 codes | 1.5 codes worst of 15 (typical and fast ±0.45 V), 0.5 codes at every slow input | all | C |
+| power | ≤ 1.0 mW | 0.451 mW (0.243 mW slow, 0.792 mW fast) | typical | C |
+| x1 peak (R6, printed only) | | 0.481 V differential at 0.45 V | typical | C |
 | noise | ≤ 60 µV | 28.9 µV (kT/C 15.6 µV, ota1 24.3 µV, an estimate from .noise) | slow, 105 °C | A |
 | offset | ±6 mV (mean ± 3σ, 10 samples) | mean −0.18 mV, σ 1.72 mV | typical | A |
 | settling | ≤ 0.02 % | 0.117 %, not met | slow | A |
-| pd_current | ≤ 5 µA | 2.85 µA | fast | A |
-| wake_bias | ≤ 1 % | 0.0016 % | slow | A |
-| wake_cm | ≤ 5 mV | 2.17 mV | slow | A |
+| pd_current | ≤ 5 µA | 2.87 µA | fast | C |
+| wake_bias | ≤ 1 % | 0.0016 % | slow | C |
+| wake_cm | ≤ 5 mV | 2.13 mV | slow | C |
 | int1_ron_input (project) | ≤ 5 kΩ | 46.9 kΩ, not met | slow | A |
 | ota1_pm, ota1_cm_pm | ≥ 60°, ≥ 45° | 61.2° (fast), 121.1° (slow) | all | B |
 | ota2_pm, ota2_cm_pm | ≥ 60°, ≥ 45° | 63.0° (fast), 138.1° (slow) | all | B |
@@ -121,7 +122,7 @@ corners and inputs that its row names, and every source is the schematic.
 | ota1_reset_pm, ota2_reset_pm (project) | ≥ 45° | 82.7°, 55.2° | fast | B |
 | int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | B |
 | flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | B |
-| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.45 ns (fast), 56.3 ns (slow), 0.09 mV (fast) | all | B |
+| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns (fast), 56.7 ns (slow), 0.11 mV (fast) | all | C |
 | logic_sequence (project) | 0 failures | 0 | typical | `signoff sim signoff/adc.toml sequence` |
 | sndr, inl, agree | | not built (model) | | |
 | logic and flow rows | | not built | | |
@@ -136,8 +137,8 @@ prints.
 ## 7. Simulation time
 
 A 16-period conversion of the whole macro (tmadc with the logic in d_cosim, about 920 MOS) simulates
-19.9 µs of transient. In run A the three typical conversions that finished took about 28 minutes of
-wall time each while eight simulations shared the eight cores, far over the target of 8 minutes on
-one core. The convert bench relaxes the charge tolerance to 0.1 pC to get there. Some conversions
-stop on a step-control stall at a DAC switching edge with either the sparse solver or KLU, whose
-cause is still open (doc/failures/convert-timestep.md).
+19.9 µs of transient. In run C the 15 conversions shared the eight cores and each took about 51 min
+of wall time. One conversion at typical took 19 min while about six simulations shared the machine,
+far over the target of 8 minutes on one core, and no time on a quiet core was measured. The convert
+deck keeps raised charge, current and gmin floors, with their reason in the deck, and places step
+breakpoints around each phase launch in place of a step cap (doc/failures/convert-timestep.md).

@@ -1,27 +1,53 @@
-# convert: step control stalls on VREF
+# convert: step control stalls at a phase launch
 
 ## 1. Failure
 
-Whole-macro conversions stopped with "Timestep too small" about 4 ns after a CLK edge, where the
-delayed phases close the DAC switches to VREF, at 4 µs to 18 µs into the run. ngspice named VREF or
-no node, and every rppd on VREF reported a Newton iterate beyond its 9.9e9 V model limit, so the
-solution had diverged rather than met a hard corner of a device. Raised gmin, current tolerance and
-node shunts, more iterations a step, a shorter first step, trapezoidal integration and a tighter
-pivot threshold each moved the stop but did not remove it.
+Whole-macro conversions stopped with "Timestep too small" about 4 ns after a CLK edge, as a phase NOR
+tripped and the phase lines switched every gate line behind them. Each stop repeats at the same time
+when the same deck is run again (typical 0.45 V at 8.129 µs, slow −0.45 V at 8.006 µs, slow 0.2 V at
+10.131 µs, slow 0.45 V at 5.006 µs, fast 0.45 V at 5.253 µs in the first cut). ngspice reports the
+first bad node as VREF, and `set ngdebug` shows that it is already NaN on the first failed solve.
+Raised gmin, current tolerance and node shunts, more iterations a step, a shorter first step,
+trapezoidal integration, a tighter pivot threshold and the KLU solver each moved the stop but did not
+remove it.
 
 ## 2. Cause
 
-Not found. The stop came first with bootstrapped input switches in int1, and one run with
-transmission gates in their place passed the point where it had stopped, so the bootstrapped switches
-were replaced. Conversions with the transmission gates then stopped the same way in two of five runs
-at typical in CI. A rerun of one of them with the KLU solver in place of the sparse solver passed that
-point.
+The step that fails is the one that spans the launch of a phase. A saved run of the stop at typical
+0.45 V shows the last accepted step (153 ps, ending at 4066.82 ns) with the phase generator's RC node
+fb2 at 0.59 V, its restoring inverter half switched and the NOR output still low. The step after it
+must carry the restoring pair, the NOR, the phase drivers, the switch drivers and the switches from
+one state to the other in one Newton solve. The PSP and R3_CMC models are OSDI devices without voltage
+limiting, so an iterate of a small gate node overshoots far out of range, a device returns NaN, and
+every retry at a smaller step starts from that state and fails too.
 
-## 3. Status
+In the first cut the RC tail of the feedback drove the NOR inputs directly, and the convert deck set
+its own reltol of 1e-3, which overrode the gear and 1e-4 of the sign-off header. XSPICE also cut trtol
+to 1 once the d_cosim logic was present.
 
-Open. The convert bench runs ngspice with KLU, but the sign-off runs with KLU stalled as well, at other
-inputs and at one point where the sparse solver had stalled too (slow, −0.45 V, 8.006 µs), so neither
-solver is a fix. The conversions that finish are within 1.5 codes of the ideal transfer at typical.
-The input switches are still transmission gates, which have a dead band near mid-rail at slow
-(doc/switches.md), and the bootstrapped switches, which met the settling and switch rows at slow,
-should come back once the stall is understood.
+## 3. Fix
+
+In phasegen each RC node (fb1, fb2) now reaches its NOR through a restoring pair of small inverters
+(0.3/0.9 µm, then 0.5/1 µm), so no slow ramp drives a gate that launches a phase. Their trip lies
+within 5 mV of the NOR input that they replace (0.647 V against 0.642 V at typical, 0.563 V against
+0.561 V at slow, 0.724 V against 0.723 V at fast, from a DC sweep of both gates), so the gap keeps its
+corner tracking (3.12 ns at typical, 2.34 ns at fast, phase width 56.7 ns at slow, phases bench).
+
+The convert deck sets no reltol, so gear with reltol 1e-4 from the sign-off configuration holds, and
+`set xtrtol=7` comes in through the configuration's spice init. Its charge, current and gmin floors
+stay, with their reason in the deck.
+
+The restoring pair and a 500 ps step cap were not enough. With both, typical 0.45 V still stopped at
+4.0668 µs (three runs of the same deck), and KLU moved that stop to 13.254 µs. The deck therefore
+places breakpoints every 0.5 ns from 1.5 ns to 9 ns after every CLK edge, the window in which a phase
+launches at every corner. ngspice cuts the step at each breakpoint to a tenth of the spacing, so the
+launch is carried over several short steps. With those breakpoints and no step cap the same input ran
+to its end (code 807, the ideal being 805.5), and so did −0.45 V (264 against 265.5), in 19 min
+against 24 min for the capped deck on the same loaded machine, because the steps between launches
+can grow again.
+
+## 4. Status
+
+The weakness of ngspice stays, so a stop can still happen wherever a large step lands on a gate
+cascade outside the breakpoint window. Every stop met is recorded here with its corner, input and
+time.

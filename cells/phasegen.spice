@@ -71,10 +71,10 @@ xr2f   p2d   fb2   vssa  rppd w=0.5u l=40u
 xc2f   fb2   vssa  cap_cmim w=10.5u l=10.5u
 
 * restoring pairs on the delay outputs
-* The slow RC tail must never drive a NOR input, because a step landing on the NOR trip then
-* launches a whole phase at once and ngspice 45 cannot recover a failed Newton step of the
-* OSDI devices there. The 0.3u/0.9u input stage trips within 5 mV of the NOR input that it
-* replaces at every corner, so the gap keeps its corner tracking.
+* The slow RC tail must not drive a NOR input, which launches a whole phase. The pair alone
+* does not keep ngspice from failing a step across that launch, so the convert bench also
+* forces short steps there. The 0.3u/0.9u input stage trips within 5 mV of the NOR input that
+* it replaces at every corner, so the gap keeps its corner tracking.
 xm1rn  fb1i  fb1   vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u
 xm1rp  fb1i  fb1   vdda  vdda  sg13_lv_pmos w=0.9u l=0.13u
 xm1sn2 fb1r  fb1i  vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u

@@ -138,7 +138,8 @@ prints.
 
 A 16-period conversion of the whole macro (tmadc with the logic in d_cosim, about 920 MOS) simulates
 19.9 µs of transient. In run C the 15 conversions shared the eight cores and each took about 51 min
-of wall time. One conversion at typical took 19 min while about six simulations shared the machine,
-far over the target of 8 minutes on one core, and no time on a quiet core was measured. The convert
+of wall time. A side run of typical 0.45 V, with breakpoints from 1.5 ns to 7 ns only, took 19 min
+while about six simulations shared the machine. That is far over the target of 8 minutes on one
+core, and no time on a quiet core was measured. The convert
 deck keeps raised charge, current and gmin floors, with their reason in the deck, and places step
 breakpoints around each phase launch in place of a step cap (doc/failures/convert-timestep.md).

@@ -41,10 +41,12 @@ The restoring pair and a 500 ps step cap were not enough. With both, typical 0.4
 4.0668 µs (three runs of the same deck), and KLU moved that stop to 13.254 µs. The deck therefore
 places breakpoints every 0.5 ns from 1.5 ns to 9 ns after every CLK edge, the window in which a phase
 launches at every corner. ngspice cuts the step at each breakpoint to a tenth of the spacing, so the
-launch is carried over several short steps. With those breakpoints and no step cap the same input ran
-to its end (code 807, the ideal being 805.5), and so did −0.45 V (264 against 265.5), in 19 min
-against 24 min for the capped deck on the same loaded machine, because the steps between launches
-can grow again.
+launch is carried over several short steps. A side run with breakpoints from 1.5 ns to 7 ns and no
+step cap took the same input to its end (code 807, the ideal being 805.5), and −0.45 V as well (264
+against 265.5), in 19 min against 24 min for the capped deck on the same loaded machine, because the
+steps between launches can grow again. The deck extends the window to 9 ns, because at slow a phase
+rises about 7 ns after its CLK edge (phases bench). With that deck all 15 conversions of the three
+corners ran to their end.
 
 ## 4. Status
 

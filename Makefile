@@ -7,7 +7,7 @@ VIN      ?= 0.2
 CORNER   ?= typical
 BUILD    := build
 
-.PHONY: all rtl setup test convert signoff clean
+.PHONY: all rtl setup test convert signoff layout crossings clean
 
 all: rtl
 
@@ -35,6 +35,23 @@ convert: rtl setup
 
 signoff: rtl setup
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn first integrator, and its LVS schematic without the estimated wire loads
+INT1_CELLS := cells/int1.spice cells/ota1.spice cells/cmfb_sc.spice cells/tg.spice cells/bootsw.spice
+
+layout: $(BUILD)/layout/int1.gds $(BUILD)/layout/int1_lvs.spice
+
+$(BUILD)/layout/int1.gds: layout/int1.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/int1.py $@
+
+$(BUILD)/layout/int1_lvs.spice: $(INT1_CELLS)
+	mkdir -p $(BUILD)/layout
+	grep -hiv cparasitic $(INT1_CELLS) > $@
+
+# block benches at the crossings of the ranges, outside CI
+crossings: rtl setup
+	crossings/run.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@ convert: one 16-period conversion of a DC input on the whole macro
 * convert.sp  16-period conversion of a DC input
 * ------------------------------------------------------------------------
 .include ../cells/tg.spice
+.include ../cells/bootsw.spice
 .include ../cells/ota1.spice
 .include ../cells/ota2.spice
 .include ../cells/cmfb_sc.spice
@@ -19,7 +20,7 @@ convert: one 16-period conversion of a DC input on the whole macro
 .include ../cells/tmadc.spice
 
 .param vin=0
-.param vicm=0.6
+.param vicm=0.55
 
 * simulator tolerances
 * The charge, current and gmin floors are raised because the charge floor sets the step at every
@@ -88,7 +89,7 @@ cl_busy busy 0 10f
 
 .control
 save v(valid) v(code_13) v(code_12) v(code_11) v(code_10) v(code_9) v(code_8) v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) i(vvdda) i(vvddd) i(vvref) v(vdda) v(vddd) v(vref)
-+ v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(inp_src) v(inn_src)
++ v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(inp_src) v(inn_src) v(xdut.rst_int) i(vvinp) i(vvinn)
 tran 5n 19.9u uic
 
 * code at VALID
@@ -122,6 +123,22 @@ let active_mw = power_avg * 1000
 * first-integrator excursion
 let x1 = abs(v(xdut.xcore.x1p) - v(xdut.xcore.x1n))
 meas tran x1_peak_v max x1 from=$&tstart to=$&tvalid
+
+* input pins at the end of the conversion
+* Current from VINP to VINN in the phase 2 in which RST_INT rises, where
+* a switch left on would short the pins. Both the peak and the mean over
+* that phase, 5 ns after the edge, are printed.
+let vhalfd = 0.5*vecmax(v(vddd))
+meas tran trst when v(xdut.rst_int)=$&vhalfd rise=1 td=$&tstart
+let tsh1 = trst + 5n
+let tsh2 = trst + 60n
+let ishort = abs(i(vvinp) - i(vvinn))/2
+meas tran ishort_peak max ishort from=$&tsh1 to=$&tsh2
+meas tran ishort_avg avg ishort from=$&tsh1 to=$&tsh2
+let pin_short_ua = ishort_peak*1e6
+let pin_short_avg_ua = ishort_avg*1e6
+echo "pin_short_ua = $&pin_short_ua"
+echo "pin_short_avg_ua = $&pin_short_avg_ua"
 
 echo "code = $&code"
 echo "code_err = $&code_err"

@@ -5,9 +5,17 @@
 """ngspice has no periodic noise analysis, so this is an estimate.
 
 The OTA noise comes from .noise of ota1 closed in its transfer-phase
-network, integrated on the cap tops from 10 Hz. The kT/C noise comes
-from the input and DAC caps found in the netlist. Both are referred to the
-input of a 64-period conversion by the weight sum M/G^2 of the loop.
+network, taken on the cap tops from 10 Hz. Each transfer moves the top
+voltage at the end of phase 2 onto CI1 through Cin + Cu, and the
+conversion weighs the transfers of period m by N - 1 - m over the gain
+G = N(N - 1)/2 (the noise weighting of a second-order incremental
+converter, Agnes, Bonizzoni and Maloberti, "High-resolution multi-bit
+second-order incremental converter with 1.5-uV residual offset and 94-dB
+SFDR", section 4, equations 6 and 7). The spectrum is weighted by the
+squared magnitude of that sequence of sub-period weights, so white noise
+averages over the conversion and 1/f noise below about 1/T_conv passes
+with the DC gain. The kT/C noise comes from the input and DAC caps found in
+the netlist.
 """
 
 import os
@@ -18,12 +26,19 @@ import sys
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-WEIGHT_64 = 0.021            # M/G^2 at N = 64
 CAP_AREA_NOMINAL = 1.5e-15   # cap_cmim, F per um2
-CAP_EDGE_NOMINAL = 40e-18    # cap_cmim, F per m of edge
+CAP_EDGE_NOMINAL = 40e-18    # cap_cmim, F per um of edge
+PERIODS = 64
+SUB_PERIODS = 8
+SUB_PERIOD = 125e-9
 F_LOW = 10.0
 F_HIGH = 10e9
 F_WHITE = 10e6
+
+# spectral integration
+FFT_POINTS = 2 ** 18         # response grid, 30.5 Hz at 8 MHz
+F_DIRECT = 2e3               # below, response summed directly on a log grid
+FOLDS = 8                    # above FOLDS sub-period rates, response taken as its mean
 
 
 # ------------------------------------------------------------------------
@@ -37,11 +52,11 @@ def subckt_body(netlist, name):
     return match.group(0)
 
 
-def to_metres(text):
+def to_microns(text):
     match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text.strip())
     if not match:
         raise ValueError("unreadable length %r" % text)
-    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+    return float(match.group(1)) * (1.0 if match.group(2) else 1e6)
 
 
 def cmim_caps(body, cap_area):
@@ -54,9 +69,9 @@ def cmim_caps(body, cap_area):
         if fields[3].lower() != "cap_cmim":
             continue
         params = dict(f.lower().split("=", 1) for f in fields[4:] if "=" in f)
-        width = to_metres(params["w"])
-        length = to_metres(params["l"])
-        value = cap_area * 1e12 * width * length + CAP_EDGE_NOMINAL * 2 * (width + length)
+        width = to_microns(params["w"])
+        length = to_microns(params["l"])
+        value = cap_area * width * length + CAP_EDGE_NOMINAL * 2 * (width + length)
         key = tuple(sorted((fields[1].lower(), fields[2].lower())))
         caps[key] = caps.get(key, 0.0) + value
     return caps
@@ -104,11 +119,122 @@ def corner_cap_area(header):
 
 
 # ------------------------------------------------------------------------
+# conversion weighting
+# ------------------------------------------------------------------------
+def period_weights(periods=PERIODS):
+    """Weight of each period's transfers in the result, (N - 1 - m)/G."""
+    if periods < 2:
+        raise ValueError("a conversion needs at least two periods")
+    gain = periods * (periods - 1) / 2
+    return (periods - 1 - np.arange(periods)) / gain
+
+
+def top_weights(cin, cu, periods=PERIODS, sub_periods=SUB_PERIODS):
+    """Input-referred weight of the top voltage at the end of each transfer.
+
+    The DAC1 tops sit on the input cap tops and switch with them in every
+    sub-period, so every transfer moves the top noise through Cin + Cu,
+    against the 8 Cin of input charge that a period takes.
+    """
+    scale = (cin + cu) / (sub_periods * cin)
+    return scale * np.repeat(period_weights(periods), sub_periods)
+
+
+def response(freq, weights, step=SUB_PERIOD):
+    """|H(f)|^2 of a weight sequence taken at the sub-period rate."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    phase = np.exp(-2j * np.pi * np.outer(freq * step, np.arange(len(weights))))
+    return np.abs(phase @ np.asarray(weights, dtype=float)) ** 2
+
+
+def checked_power(freq, power):
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if freq.ndim != 1 or freq.size < 3 or freq.shape != power.shape:
+        raise ValueError("noise spectrum missing or malformed")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(power))):
+        raise ValueError("noise spectrum not finite")
+    if not (freq[0] > 0 and np.all(np.diff(freq) > 0)):
+        raise ValueError("noise spectrum not positive and ascending in frequency")
+    if np.any(power < 0):
+        raise ValueError("noise spectrum has negative power")
+    return freq, power
+
+
+def weighted_variance(freq, power, weights, step=SUB_PERIOD):
+    """Integral of power(f) |H(f)|^2 over the band of the spectrum.
+
+    power is one-sided in V^2/Hz and is interpolated linearly in log f.
+    |H|^2 repeats at the sub-period rate. It is summed directly below
+    F_DIRECT, read from one FFT on a 30 Hz grid up to FOLDS sub-period rates,
+    and replaced by its mean over a repeat (the sum of squared weights)
+    above, where the spectrum is smooth over one repeat.
+    """
+    freq, power = checked_power(freq, power)
+    weights = np.asarray(weights, dtype=float)
+    if weights.size > FFT_POINTS:
+        raise ValueError("weight sequence longer than the FFT")
+    log_freq = np.log(freq)
+
+    def spectrum(points):
+        return np.interp(np.log(points), log_freq, power)
+
+    rate = 1.0 / step
+    spacing = rate / FFT_POINTS
+    low, high = freq[0], freq[-1]
+    fold = FOLDS * rate
+    total = 0.0
+
+    # low band, direct sum
+    edge = min(F_DIRECT, high)
+    if low < edge:
+        points = np.geomspace(low, edge, 4001)
+        total += np.trapezoid(spectrum(points) * response(points, weights, step), points)
+
+    # middle band, FFT grid
+    start, stop = max(low, F_DIRECT), min(high, fold)
+    if start < stop:
+        table = np.abs(np.fft.fft(weights, FFT_POINTS)) ** 2
+        table = np.append(table, table[0])
+        index = np.arange(int(np.ceil(start / spacing)), int(np.floor(stop / spacing)) + 1)
+        points = np.concatenate(([start], index * spacing, [stop]))
+        phase = np.mod(points / spacing, FFT_POINTS)
+        values = np.interp(phase, np.arange(FFT_POINTS + 1), table)
+        total += np.trapezoid(spectrum(points) * values, points)
+
+    # high band, mean response
+    start = max(low, fold)
+    if start < high:
+        decades = np.log10(high / start)
+        points = np.geomspace(start, high, max(201, int(400 * decades) + 1))
+        total += np.sum(weights ** 2) * np.trapezoid(spectrum(points), points)
+    return total
+
+
+# ------------------------------------------------------------------------
 # noise referral
 # ------------------------------------------------------------------------
-def ktc_variance(temp_c, cin, cu, weight=WEIGHT_64):
+def ktc_variance(temp_c, cin, cu, periods=PERIODS, sub_periods=SUB_PERIODS,
+                 dac_samples=SUB_PERIODS):
+    """kT/C per conversion at the input.
+
+    Each side samples kT/C on every cap in both phases. Cin samples in every
+    sub-period, and the DAC1 caps in dac_samples of them (their tops switch
+    in all eight, with the bottoms shorted in the idle one).
+    """
     kelvin = temp_c + 273.15
-    return BOLTZMANN * kelvin / cin * (0.5 + 7 * cu / (16 * cin)) * weight
+    charge = 4 * BOLTZMANN * kelvin * (sub_periods * cin + dac_samples * cu)
+    per_period = charge / (sub_periods * cin) ** 2
+    return per_period * np.sum(period_weights(periods) ** 2)
+
+
+def excess_power(freq, density, f_white=F_WHITE):
+    """Power above the white floor below f_white, the flicker part."""
+    freq, power = checked_power(freq, np.asarray(density, dtype=float) ** 2)
+    if not freq[0] <= f_white <= freq[-1]:
+        raise ValueError("spectrum does not cover %g Hz" % f_white)
+    floor = np.interp(np.log(f_white), np.log(freq), power)
+    return np.where(freq < f_white, np.clip(power - floor, 0, None), 0.0)
 
 
 def split_noise(freq, density, f_white=F_WHITE):
@@ -117,32 +243,11 @@ def split_noise(freq, density, f_white=F_WHITE):
     The white floor is the density at f_white. What lies above it below
     f_white is flicker, the rest is thermal.
     """
-    freq = np.asarray(freq, dtype=float)
+    excess = excess_power(freq, density, f_white)
     power = np.asarray(density, dtype=float) ** 2
-    if freq.size < 3 or freq.shape != power.shape:
-        raise ValueError("noise spectrum missing or malformed")
-    if not (np.all(np.isfinite(power)) and np.all(np.diff(freq) > 0)):
-        raise ValueError("noise spectrum not finite or not ascending")
-    if not freq[0] <= f_white <= freq[-1]:
-        raise ValueError("spectrum does not cover %g Hz" % f_white)
-    floor = np.interp(np.log(f_white), np.log(freq), power)
-    excess = np.where(freq < f_white, np.clip(power - floor, 0, None), 0.0)
     total = np.trapezoid(power, freq)
     flicker = np.trapezoid(excess, freq)
     return total - flicker, flicker
-
-
-def ota_variance(thermal, flicker, cin, cu, weight=WEIGHT_64):
-    """OTA noise per conversion from the variances on the cap tops.
-
-    A transfer leaves v*(Cin + Cu) of charge (Cin alone in the idle
-    sub-period). White noise is independent from one sub-period to the next,
-    1/f noise is taken as equal over the eight sub-periods of a period.
-    """
-    ratio = cu / cin
-    white_gain = (7 * (1 + ratio) ** 2 + 1) / 64
-    flicker_gain = (1 + 7 * ratio / 8) ** 2
-    return (thermal * white_gain + flicker * flicker_gain) * weight
 
 
 def read_spectrum(path):
@@ -242,7 +347,15 @@ def main():
     with open(netlist_path) as handle:
         netlist = handle.read()
     area = corner_cap_area(header)
-    caps = int1_caps(netlist, area)
+
+    # The sampling caps come from the schematic cells, because the extracted
+    # int1 carries the same caps (LVS-matched) under extracted net names.
+    cells = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
+    schematic = ""
+    for name in ("int1.spice", "cmfb_sc.spice"):
+        with open(os.path.join(cells, name)) as handle:
+            schematic += handle.read()
+    caps = int1_caps(schematic, area)
 
     spectrum_path = os.path.join(workdir, "spectrum.txt")
     deck = DECK.format(header=header_path, netlist=netlist_path, spectrum=spectrum_path,
@@ -271,8 +384,10 @@ def main():
 
     freq, density = read_spectrum(spectrum_path)
     thermal, flicker = split_noise(freq, density)
+    weights = top_weights(caps["cin"], caps["cu"])
+    ota = weighted_variance(freq, density ** 2, weights)
+    ota_flicker = weighted_variance(freq, excess_power(freq, density), weights)
     ktc = ktc_variance(temp_c, caps["cin"], caps["cu"])
-    ota = ota_variance(thermal, flicker, caps["cin"], caps["cu"])
     print("cin_ff = %.4g" % (caps["cin"] * 1e15))
     print("cu_ff = %.4g" % (caps["cu"] * 1e15))
     print("top_noise_uv = %.4g" % (figures["sum_variance"] ** 0.5 * 1e6))
@@ -280,6 +395,8 @@ def main():
     print("top_flicker_uv = %.4g" % (flicker ** 0.5 * 1e6))
     print("ktc_uv = %.4g" % (ktc ** 0.5 * 1e6))
     print("ota_uv = %.4g" % (ota ** 0.5 * 1e6))
+    print("ota_flicker_uv = %.4g" % (ota_flicker ** 0.5 * 1e6))
+    print("ota_thermal_uv = %.4g" % (max(ota - ota_flicker, 0.0) ** 0.5 * 1e6))
     print("vn_uv = %.4g" % ((ktc + ota) ** 0.5 * 1e6))
     return 0
 

@@ -3,6 +3,7 @@ offset: first and second integrator drift over two periods at 0 V
 * offset.sp  input-referred offset from the integrator drifts
 * ------------------------------------------------------------------------
 .include ../cells/tg.spice
+.include ../cells/bootsw.spice
 .include ../cells/ota1.spice
 .include ../cells/cmfb_sc.spice
 .include ../cells/int1.spice
@@ -14,19 +15,24 @@ offset: first and second integrator drift over two periods at 0 V
 * ------------------------------------------------------------------------
 * supplies, reference, bias
 * ------------------------------------------------------------------------
-vdd    vdda  0     {vdd}
-vref   vref_src 0  {vref}
+* The run starts from 0 V under uic with every supply ramped over 200 ns,
+* because the operating point with the boot caps and the CMFB caps floating
+* is found only by stepping, or not at all. The integrators then sit in reset
+* until 2 us, well past the bias start-up and the VCM and CMFB settling.
+.param tramp=200n
+vdd    vdda  0     pwl(0 0 {tramp} {vdd})
+vref   vref_src 0  pwl(0 0 {tramp} {vref})
 rref   vref_src vref 200
 vpd    pd    0     0
-ven    en    0     {vdd}
+ven    en    0     pwl(0 0 {tramp} {vdd})
 xvcm   vref  0     en    vcm   vcm
 xbias  vdda  0     pd    ib1   ib2   vbc   bias
 
 * ------------------------------------------------------------------------
 * input at 0 V differential, 0.6 V common mode, each side through 1 kOhm
 * ------------------------------------------------------------------------
-vinp   vinp_src 0  0.6
-vinn   vinn_src 0  0.6
+vinp   vinp_src 0  pwl(0 0 {tramp} 0.6)
+vinn   vinn_src 0  pwl(0 0 {tramp} 0.6)
 rinp   vinp_src vinp 1k
 rinn   vinn_src vinn 1k
 
@@ -39,10 +45,10 @@ vph2   ph2   0  pulse(0 1 64.5n 1n 1n 56.5n 125n)
 vph2d  ph2d  0  pulse(0 1 66n  1n 1n 56.5n 125n)
 
 * ------------------------------------------------------------------------
-* enables: reset until 1 us, then period 0 with code 4 and period 1 with
+* enables: reset until 2 us, then period 0 with code 4 and period 1 with
 * code 3, the majority sign first, so the net DAC charge is zero
 * ------------------------------------------------------------------------
-.param trel=1u tp=1u
+.param trel=2u tp=1u
 .func win(a,b) {u(time-a)-u(time-b)}
 brel   rel   0  v='u(time-trel)'
 bselp  selp  0  v='win(trel,trel+500n)+win(trel+tp+500n,trel+tp+875n)'
@@ -124,27 +130,36 @@ xint2  vdda 0 x1p x1n x2p x2n vref vcm pd ib2 vbc p1 p1b p2 p2b
 
 .control
 save x1p x1n x2p x2n vref_src
-tran 0.2n 3.05u
+tran 0.2n 4.05u uic
 let x1 = v(x1p)-v(x1n)
 let x2 = v(x2p)-v(x2n)
 
 * x1 and x2 in phi1 of sub-period 0 of each period
-meas tran x1a find x1 at=1.03u
-meas tran x1b find x1 at=2.03u
-meas tran x1c find x1 at=3.03u
-meas tran x2a find x2 at=1.03u
-meas tran x2c find x2 at=3.03u
+meas tran x1a find x1 at=2.03u
+meas tran x1b find x1 at=3.03u
+meas tran x1c find x1 at=4.03u
+meas tran x2a find x2 at=2.03u
+meas tran x2c find x2 at=4.03u
+meas tran vref_set find v(vref_src) at=4u
+
+* reset settled: x1 and x2 moving no more over the last seven periods of reset
+meas tran x1_early find x1 at=1.03u
+meas tran x2_early find x2 at=1.03u
+meas tran x1_late  find x1 at=1.905u
+meas tran x2_late  find x2 at=1.905u
 
 * loop identity, x1 in units of 26.67 mV and x2 in units of 50 mV
 * x1 drifts by u per period, x2 by x1 - 2v + d2, and d2 counts as 2 d2/15
 * of input at N = 16
-let unit1 = 0.8/15*v(vref_src)[0]
-let unit2 = 0.1*v(vref_src)[0]
+let unit1 = 0.8/15*vref_set
+let unit2 = 0.1*vref_set
 let u_os = (x1c-x1a)/unit1/2
 let d2_os = ((x2c-x2a)/unit2 - (x1a+x1b)/unit1)/2
 let offset_mv = 100*(u_os + 2*d2_os/15)
 let x1_drift_mv = 1000*(x1c-x1a)
 let x2_drift_mv = 1000*(x2c-x2a)
+let reset_drift_mv = 1000*max(abs(x1_late - x1_early), abs(x2_late - x2_early))
+echo "reset_drift_mv = $&reset_drift_mv"
 echo "x1_drift_mv = $&x1_drift_mv"
 echo "x2_drift_mv = $&x2_drift_mv"
 echo "offset_mv = $&offset_mv"

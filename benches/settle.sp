@@ -3,6 +3,7 @@ settle: first-integrator step at the worst injection
 * settle.sp  first-integrator step settling
 * ------------------------------------------------------------------------
 .include ../cells/tg.spice
+.include ../cells/bootsw.spice
 .include ../cells/ota1.spice
 .include ../cells/cmfb_sc.spice
 .include ../cells/int1.spice
@@ -12,7 +13,8 @@ settle: first-integrator step at the worst injection
 * ------------------------------------------------------------------------
 * supplies, reference, bias
 * ------------------------------------------------------------------------
-vdd    vdda  0     {vdd}
+* supply ramps from zero, so the run starts from a power-up and not from an operating point
+vdd    vdda  0     pwl(0 0 20n {vdd})
 vref   vref_src 0  {vref}
 rref   vref_src vref 200
 xvcm   vref  0     en    vcm   vcm
@@ -20,10 +22,11 @@ xbias  vdda  0     pd    ib1   ib2   vbc   bias
 xmib2  ib2   ib2   vdda  vdda  sg13_lv_pmos w=4u l=1u
 
 * ------------------------------------------------------------------------
-* input, 0.5 V differential at 0.6 V CM, each side through 1 kOhm
+* input, 0.5 V differential at 0.55 V CM, each side through 1 kOhm
 * ------------------------------------------------------------------------
-vinp   vinp_src 0  0.85
-vinn   vinn_src 0  0.35
+.param vinp_dc=0.8 vinn_dc=0.3
+vinp   vinp_src 0  {vinp_dc}
+vinn   vinn_src 0  {vinn_dc}
 rinp   vinp_src vinp 1k
 rinn   vinn_src vinn 1k
 
@@ -35,11 +38,11 @@ vph1d  ph1d  0  pulse(0 1 3.5n 1n 1n 56.5n 125n)
 vph2   ph2   0  pulse(0 1 64.5n 1n 1n 56.5n 125n)
 vph2d  ph2d  0  pulse(0 1 66n  1n 1n 56.5n 125n)
 
-* Reset until 1 us, then three sub-periods, each with the input and a
+* Reset until 2 us, then three sub-periods, each with the input and a
 * DAC1 injection of the same sign (x1 rises). The third transfer phase is
-* held from 1.37 us, where phi2 is high, so its final value is settled.
-* Power-down follows at 1.9 us with every phase low.
-.param trel=995n thold=1370n tpd=1.9u
+* held from 2.37 us, where phi2 is high, so its final value is settled.
+* Power-down follows at 2.9 us with every phase low.
+.param trel=1995n thold=2370n tpd=2.9u
 bpdst  pdst  0  v='u(time-tpd)'
 bidle  idle  0  v='max(1-u(time-trel),v(pdst))'
 bhold  hold  0  v='u(time-thold)'
@@ -57,7 +60,7 @@ rb   b  line_b  100
 .ends gate
 
 btops  tops_s  0  v='max(v(p1s),{vdd}*v(idle))'
-bbots  bots_s  0  v='max(v(p1ds),{vdd}*v(idle))'
+bbots  bots_s  0  v='v(p1ds)*(1-v(idle))'
 btopi  topi_s  0  v='v(p2s)*(1-v(idle))'
 bboti  boti_s  0  v='v(p2ds)*(1-v(idle))'
 bdacn  dacn_s  0  v='v(p1ds)*(1-v(idle))'
@@ -88,197 +91,98 @@ xdut   vdda 0 vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b
 + dacs dacs_b rst rst_b int1
 
 * ------------------------------------------------------------------------
-* input switches, 1 mV across, one level per sub-period, own supply
+* input switch on-resistance, clocked
 * ------------------------------------------------------------------------
-vlevb  lvb   0  pwl(0 0 125n 0.00 127n 0.05 250n 0.05 252n 0.10 375n 0.10 377n 0.15 500n 0.15 502n 0.20 625n 0.20 627n 0.25 750n 0.25 752n 0.30 875n 0.30 877n 0.35 1000n 0.35 1002n 0.40 1125n 0.40 1127n 0.45 1250n 0.45 1252n 0.50 1375n 0.50 1377n 0.55 1500n 0.55 1502n 0.60 1625n 0.60 1627n 0.65 1750n 0.65 1752n 0.70 1875n 0.70 1877n 0.75 2000n 0.75 2002n 0.80 2125n 0.80 2127n 0.85 2250n 0.85 2252n 0.90 2375n 0.90 2377n 0.95 2500n 0.95 2502n 1.00 2625n 1.00 2627n 1.05)
-von    onb   0  pulse(0 {vdd} 40n 1n 1n 68n 125n)
-bonb   onb_b 0  v='{vdd}-v(onb)'
+* A copy of the bootstrapped switch settles a known 20 pF each phi1, from
+* 90 mV above its level (the level step and a kick through the cap), down
+* a ladder of levels from 1.05 V to 0 V, after three phases at 1.05 V. Ron is the settling time constant
+* over 20 pF, from the error at 10 ns and 30 ns after the gate rises. It
+* runs from its own supply, so the power-down current below leaves it out.
+* The C21 sampling switches are the same cell, so their range of 0.1 V to
+* 0.6 V is read from the same ladder.
 vdds   vdds  0  {vdd}
-xbsw   lvb   swb   onb   onb_b  vdds  0  tg wn=8u wp=24u
-vam    swb   lvm   0
-xbsw2  lvb   swb2  onb   onb_b  vdds  0  tg wn=8u wp=24u
-vam2   swb2  lvm   0
-blvm   lvm   0  v='v(lvb)-1m'
+vckr   ckr   0  pulse(0 {vdd} 252n 1n 1n 55n 125n)
+bckrb  ckr_b 0  v='{vdd}-v(ckr)'
+vlevr  levr  0  pwl(0 1.05 251n 1.05 375n 1.05 376n 1.05 500n 1.05 501n 1.05 625n 1.05 626n 1.05
++ 750n 1.05 751n 1.00 875n 1.00 876n 0.95 1000n 0.95 1001n 0.90 1125n 0.90 1126n 0.85 1250n 0.85
++ 1251n 0.80 1375n 0.80 1376n 0.75 1500n 0.75 1501n 0.70 1625n 0.70 1626n 0.65 1750n 0.65 1751n 0.60
++ 1875n 0.60 1876n 0.55 2000n 0.55 2001n 0.50 2125n 0.50 2126n 0.45 2250n 0.45 2251n 0.40 2375n 0.40
++ 2376n 0.35 2500n 0.35 2501n 0.30 2625n 0.30 2626n 0.25 2750n 0.25 2751n 0.20 2875n 0.20 2876n 0.15
++ 3000n 0.15 3001n 0.10 3125n 0.10 3126n 0.05 3250n 0.05 3251n 0.00 3375n 0.00)
+xron   levr  swr   ckr   ckr_b  vdds  0  bootsw
+cron   swr   kick  20p
+vkick  kick  0  pwl( 0 0 590n 0.00 590.5n 0.04 715n 0.04 715.5n 0.08 840n 0.08 840.5n 0.12 965n 0.12
++ 965.5n 0.16 1090n 0.16 1090.5n 0.20 1215n 0.20 1215.5n 0.24 1340n 0.24 1340.5n 0.28 1465n 0.28
++ 1465.5n 0.32 1590n 0.32 1590.5n 0.36 1715n 0.36 1715.5n 0.40 1840n 0.40 1840.5n 0.44 1965n 0.44
++ 1965.5n 0.48 2090n 0.48 2090.5n 0.52 2215n 0.52 2215.5n 0.56 2340n 0.56 2340.5n 0.60 2465n 0.60
++ 2465.5n 0.64 2590n 0.64 2590.5n 0.68 2715n 0.68 2715.5n 0.72 2840n 0.72 2840.5n 0.76 2965n 0.76
++ 2965.5n 0.80 3090n 0.80 3090.5n 0.84 3215n 0.84 3215.5n 0.88 3340n 0.88 3340.5n 0.92)
 
 .control
-save x1p x1n topi vcm vdda vdd#branch vref#branch vam#branch vam2#branch
-tran 0.1n 2.8u
+save x1p x1n topi vcm vdda vdd#branch vref#branch swr vinp_src vinn_src
+tran 0.1n 3.5u uic
 let xd = v(x1p)-v(x1n)
 
 * transfer phase starts when topi crosses mid-supply. The start value is
 * taken 5 ns earlier, before the summing-node kick reaches x1.
-let vhalf = 0.5*v(vdda)[0]
-meas tran t0 when v(topi)=vhalf rise=1 td=1.25u
+let vhalf = 0.5*vecmax(v(vdda))
+meas tran t0 when v(topi)=vhalf rise=1 td=2.25u
 let tpre = t0 - 5n
 meas tran x1start find xd at=tpre
 let t50 = t0 + 50n
 meas tran x1at50 find xd at=t50
-meas tran x1final find xd at=1.85u
+meas tran x1final find xd at=2.85u
 
 * error against the held final value
 let err_pct = 100*abs(x1at50-x1final)/abs(x1final-x1start)
 let step_mv = 1000*(x1final-x1start)
+
+* designed step, input and DAC1 charge over CI1 (0.65 pC over 15 pF,
+* 43.3 mV, at the default inputs); an integrator that moves 10 % off it
+* fails the row whatever its own settling
+let vind = v(vinp_src) - v(vinn_src)
+meas tran vin_applied find vind at=1u
+let step_design_mv = 1000*(0.5*vin_applied + 0.8*0.5)/15
+if abs(step_mv - step_design_mv) gt 0.1*abs(step_design_mv)
+  let err_pct = 100
+end
 let xcm = 0.5*(v(x1p)+v(x1n))-v(vcm)
-meas tran x1cm find xcm at=1.85u
+meas tran x1cm find xcm at=2.85u
 let cm_mv = 1000*x1cm
 echo "step_mv = $&step_mv"
 echo "x1_cm_offset_mv = $&cm_mv"
 echo "err_pct = $&err_pct"
 
-* input switch on-resistance at the end of each on phase
-let vtop = v(vdda)[0] - 0.05
+* input switch on-resistance, worst of each range
+* A fit that does not decay leaves 1000 kOhm, so the row fails.
 let ron_input_kohm = 0
-meas tran isw1 find i(vam) at=230n
-let rk = 1e-6/abs(isw1)
-if 0.05 le vtop
+let ron_c21_kohm = 0
+let k = 3
+while k le 24
+  let tg = 252n + k*125n
+  let t1 = tg + 10n
+  let t2 = tg + 30n
+  let lev = 1.20 - 0.05*k
+  meas tran sr1 find v(swr) at=$&t1
+  meas tran sr2 find v(swr) at=$&t2
+  let e1 = sr1 - lev
+  let e2 = sr2 - lev
+  let rk = 1000
+  if e1 gt 0 and e2 gt 0 and e2 lt e1
+    let rk = 1e-3*20e-9/(20e-12*ln(e1/e2))
+  end
   let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw2 find i(vam) at=355n
-let rk = 1e-6/abs(isw2)
-if 0.10 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw3 find i(vam) at=480n
-let rk = 1e-6/abs(isw3)
-if 0.15 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw4 find i(vam) at=605n
-let rk = 1e-6/abs(isw4)
-if 0.20 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw5 find i(vam) at=730n
-let rk = 1e-6/abs(isw5)
-if 0.25 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw6 find i(vam) at=855n
-let rk = 1e-6/abs(isw6)
-if 0.30 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw7 find i(vam) at=980n
-let rk = 1e-6/abs(isw7)
-if 0.35 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw8 find i(vam) at=1105n
-let rk = 1e-6/abs(isw8)
-if 0.40 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw9 find i(vam) at=1230n
-let rk = 1e-6/abs(isw9)
-if 0.45 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw10 find i(vam) at=1355n
-let rk = 1e-6/abs(isw10)
-if 0.50 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw11 find i(vam) at=1480n
-let rk = 1e-6/abs(isw11)
-if 0.55 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw12 find i(vam) at=1605n
-let rk = 1e-6/abs(isw12)
-if 0.60 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw13 find i(vam) at=1730n
-let rk = 1e-6/abs(isw13)
-if 0.65 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw14 find i(vam) at=1855n
-let rk = 1e-6/abs(isw14)
-if 0.70 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw15 find i(vam) at=1980n
-let rk = 1e-6/abs(isw15)
-if 0.75 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw16 find i(vam) at=2105n
-let rk = 1e-6/abs(isw16)
-if 0.80 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw17 find i(vam) at=2230n
-let rk = 1e-6/abs(isw17)
-if 0.85 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw18 find i(vam) at=2355n
-let rk = 1e-6/abs(isw18)
-if 0.90 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw19 find i(vam) at=2480n
-let rk = 1e-6/abs(isw19)
-if 0.95 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw20 find i(vam) at=2605n
-let rk = 1e-6/abs(isw20)
-if 1.00 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
-end
-meas tran isw21 find i(vam) at=2730n
-let rk = 1e-6/abs(isw21)
-if 1.05 le vtop
-  let ron_input_kohm = max(ron_input_kohm, rk)
+  if lev ge 0.099 and lev le 0.601
+    let ron_c21_kohm = max(ron_c21_kohm, rk)
+  end
+  let k = k + 1
 end
 echo "ron_input_kohm = $&ron_input_kohm"
-let ron_short_kohm = 0
-meas tran ish6 find i(vam2) at=855n
-let rk = 1e-6/abs(ish6)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish7 find i(vam2) at=980n
-let rk = 1e-6/abs(ish7)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish8 find i(vam2) at=1105n
-let rk = 1e-6/abs(ish8)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish9 find i(vam2) at=1230n
-let rk = 1e-6/abs(ish9)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish10 find i(vam2) at=1355n
-let rk = 1e-6/abs(ish10)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish11 find i(vam2) at=1480n
-let rk = 1e-6/abs(ish11)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish12 find i(vam2) at=1605n
-let rk = 1e-6/abs(ish12)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish13 find i(vam2) at=1730n
-let rk = 1e-6/abs(ish13)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish14 find i(vam2) at=1855n
-let rk = 1e-6/abs(ish14)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish15 find i(vam2) at=1980n
-let rk = 1e-6/abs(ish15)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish16 find i(vam2) at=2105n
-let rk = 1e-6/abs(ish16)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish17 find i(vam2) at=2230n
-let rk = 1e-6/abs(ish17)
-let ron_short_kohm = max(ron_short_kohm, rk)
-meas tran ish18 find i(vam2) at=2355n
-let rk = 1e-6/abs(ish18)
-let ron_short_kohm = max(ron_short_kohm, rk)
-echo "ron_short_kohm = $&ron_short_kohm"
+echo "ron_c21_kohm = $&ron_c21_kohm"
 
 * power-down current of int1 and the bias block, VDDA and VREF
-meas tran idd_pd avg i(vdd) from=2.4u to=2.6u
-meas tran iref_pd avg i(vref) from=2.4u to=2.6u
+meas tran idd_pd avg i(vdd) from=3.3u to=3.5u
+meas tran iref_pd avg i(vref) from=3.3u to=3.5u
 let pd_current_na = -1e9*(idd_pd+iref_pd)
 echo "pd_current_na = $&pd_current_na"
 .endc

@@ -3,6 +3,7 @@ wake: bias current and common mode 2 us after power-down release
 * wake.sp  wake-up of the analog core from power-down
 * ------------------------------------------------------------------------
 .include ../cells/adc_core.spice
+.include ../cells/bootsw.spice
 .include ../cells/int2.spice
 .include ../cells/flash.spice
 .include ../cells/int1.spice
@@ -50,17 +51,32 @@ ct1 therm_1 0 5f
 ct0 therm_0 0 5f
 
 .control
-save v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(xcore.vcm)
+save v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(xcore.vcm) v(vref_src)
 save @n.xcore.xbias.xmib1.nsg13_lv_nmos[ids]
 tran 0.5n 7u uic
 
-* bias current 2 us after release against its final value
+* ------------------------------------------------------------------------
+* bias current 2 us after release
+* ------------------------------------------------------------------------
+* held against its final value and against the designed range of bias_start
+* (5 uA to 20 uA over the corners), so a bias that never starts fails
 let ib1 = @n.xcore.xbias.xmib1.nsg13_lv_nmos[ids]
 meas tran ib_at  find ib1 at=3u
 meas tran ib_fin avg  ib1 from=6u to=7u
-let bias_err_pct = abs(ib_at - ib_fin)/abs(ib_fin)*100
+let range_low  = 5e-6
+let range_high = 20e-6
+let ib_final_err = abs(ib_at - ib_fin)/max(abs(ib_fin), 1e-12)*100
+let ib_range_err = 100*max(max((range_low - ib_at)/range_low, (ib_at - range_high)/range_high), 0)
+let bias_err_pct = max(ib_final_err, ib_range_err)
 
+* ------------------------------------------------------------------------
 * OTA output common modes, each over one clock period
+* ------------------------------------------------------------------------
+* held against the final value, and against the designed VCM of 0.7 VREF
+* as a check that the loop works at all. The switched-capacitor CMFB
+* leaves the output CM off VCM by its static error, cmc - vbc, up to about
+* 28 mV at fast, so a loop is taken as working within 30 mV of VCM. A
+* common mode outside that window becomes the figure and fails the row.
 let cm1 = (v(xcore.x1p) + v(xcore.x1n))/2
 let cm2 = (v(xcore.x2p) + v(xcore.x2n))/2
 meas tran cm1_at  avg cm1 from=2.9375u to=3.0625u
@@ -69,13 +85,33 @@ meas tran cm2_at  avg cm2 from=2.9375u to=3.0625u
 meas tran cm2_fin avg cm2 from=6.8125u to=6.9375u
 meas tran vcm_pd  find v(xcore.vcm) at=0.99u
 meas tran vcm_at  find v(xcore.vcm) at=3u
-let cm1_err_mv = abs(cm1_at - cm1_fin)*1e3
-let cm2_err_mv = abs(cm2_at - cm2_fin)*1e3
+meas tran vref_set find v(vref_src) at=3u
+let vcm_design = 0.7*vref_set
+let cm1_final_mv = abs(cm1_at - cm1_fin)*1e3
+let cm2_final_mv = abs(cm2_at - cm2_fin)*1e3
+let cm1_vcm_mv = abs(cm1_at - vcm_design)*1e3
+let cm2_vcm_mv = abs(cm2_at - vcm_design)*1e3
+let cm1_err_mv = cm1_final_mv
+if cm1_vcm_mv gt 30
+  let cm1_err_mv = cm1_vcm_mv
+end
+let cm2_err_mv = cm2_final_mv
+if cm2_vcm_mv gt 30
+  let cm2_err_mv = cm2_vcm_mv
+end
 let cm_err_mv = max(cm1_err_mv, cm2_err_mv)
 
 echo "vcm_pd_v = $&vcm_pd"
 echo "vcm_v = $&vcm_at"
+let ib_ua = ib_at*1e6
+echo "ib_ua = $&ib_ua"
+echo "ib_final_err_pct = $&ib_final_err"
+echo "ib_range_err_pct = $&ib_range_err"
 echo "bias_err_pct = $&bias_err_pct"
+echo "cm1_final_mv = $&cm1_final_mv"
+echo "cm2_final_mv = $&cm2_final_mv"
+echo "cm1_vcm_mv = $&cm1_vcm_mv"
+echo "cm2_vcm_mv = $&cm2_vcm_mv"
 echo "cm1_err_mv = $&cm1_err_mv"
 echo "cm2_err_mv = $&cm2_err_mv"
 echo "cm_err_mv = $&cm_err_mv"

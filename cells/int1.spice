@@ -49,13 +49,12 @@ xcinn3 tn    bn    cap_cmim w=8.11u l=8.11u
 xcinn4 tn    bn    cap_cmim w=8.11u l=8.11u
 xcinn5 tn    bn    cap_cmim w=8.11u l=8.11u
 
-* input switches
-* 4 x the minimum gate, which has 1.8 kOhm at mid-rail at typical. At slow both devices
-* run out of drive near mid-rail, where this gate reaches 47 kOhm.
-xbotsp vinp  bp    bots  bots_b  vdda  vssa  tg wn=8u wp=24u
-xbotsn vinn  bn    bots  bots_b  vdda  vssa  tg wn=8u wp=24u
-* bottoms shorted at the input common mode
-xboti  bp    bn    boti  boti_b  vdda  vssa  tg wn=8u wp=24u
+* input switches and bottom short, bootstrapped
+* A transmission gate has a dead band near mid-rail at slow. The pins reach
+* 0 V to 1.05 V, where these stay under 0.7 kOhm.
+xbotsp vinp  bp    bots  bots_b  vdda  vssa  bootsw
+xbotsn vinn  bn    bots  bots_b  vdda  vssa  bootsw
+xboti  bp    bn    boti  boti_b  vdda  vssa  bootsw
 
 * ------------------------------------------------------------------------
 * DAC1, 8 x 100 fF a side
@@ -89,45 +88,4 @@ xdvrn  vref  dn    dacp  dacp_b  vdda  vssa  tg wn=8u wp=24u
 * bottoms shorted, near 0.25 V
 xdacs  dp    dacs  dn    vssa  sg13_lv_nmos w=4u  l=0.13u
 
-* ------------------------------------------------------------------------
-* wire loads
-* ------------------------------------------------------------------------
-xcw_vinp    vinp    vssa  cparasitic c=10f
-xcw_vinn    vinn    vssa  cparasitic c=10f
-xcw_vref    vref    vssa  cparasitic c=10f
-xcw_vcm     vcm     vssa  cparasitic c=10f
-xcw_x1p     x1p     vssa  cparasitic c=10f
-xcw_x1n     x1n     vssa  cparasitic c=10f
-xcw_pd      pd      vssa  cparasitic c=5f
-xcw_ib1     ib1     vssa  cparasitic c=5f
-xcw_vbc     vbc     vssa  cparasitic c=5f
-xcw_cmc     cmc     vssa  cparasitic c=3f
-xcw_sump    sump    vssa  cparasitic c=8f
-xcw_sumn    sumn    vssa  cparasitic c=8f
-xcw_tp      tp      vssa  cparasitic c=8f
-xcw_tn      tn      vssa  cparasitic c=8f
-xcw_bp      bp      vssa  cparasitic c=6f
-xcw_bn      bn      vssa  cparasitic c=6f
-xcw_dp      dp      vssa  cparasitic c=6f
-xcw_dn      dn      vssa  cparasitic c=6f
-xcw_p1      p1      vssa  cparasitic c=5f
-xcw_p1b     p1b     vssa  cparasitic c=5f
-xcw_p2      p2      vssa  cparasitic c=5f
-xcw_p2b     p2b     vssa  cparasitic c=5f
-xcw_tops    tops    vssa  cparasitic c=5f
-xcw_tops_b  tops_b  vssa  cparasitic c=5f
-xcw_bots    bots    vssa  cparasitic c=5f
-xcw_bots_b  bots_b  vssa  cparasitic c=5f
-xcw_topi    topi    vssa  cparasitic c=5f
-xcw_topi_b  topi_b  vssa  cparasitic c=5f
-xcw_boti    boti    vssa  cparasitic c=5f
-xcw_boti_b  boti_b  vssa  cparasitic c=5f
-xcw_dacp    dacp    vssa  cparasitic c=5f
-xcw_dacp_b  dacp_b  vssa  cparasitic c=5f
-xcw_dacn    dacn    vssa  cparasitic c=5f
-xcw_dacn_b  dacn_b  vssa  cparasitic c=5f
-xcw_dacs    dacs    vssa  cparasitic c=5f
-xcw_dacs_b  dacs_b  vssa  cparasitic c=5f
-xcw_rst     rst     vssa  cparasitic c=5f
-xcw_rst_b   rst_b   vssa  cparasitic c=5f
 .ends int1

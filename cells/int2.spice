@@ -42,9 +42,11 @@ xtopin tn    t2i   sumn  vssa  sg13_lv_nmos w=8u  l=0.13u
 xc21p  tp    bp    cap_cmim w=35.3u l=35.3u
 xc21n  tn    bn    cap_cmim w=35.3u l=35.3u
 
-* x1 spans 0.19 to 0.51 V a side; 8u/24u stays under 5 kOhm there at slow
-xb2sp  bp    x1p   b2s   b2s_b  vdda  vssa  tg wn=8u wp=24u
-xb2sn  bn    x1n   b2s   b2s_b  vdda  vssa  tg wn=8u wp=24u
+* sampling of x1, bootstrapped
+* x1 reaches 0.1 V to 0.6 V a side, where a transmission gate runs out of
+* drive at slow and its resistance depends on the level.
+xb2sp  x1p   bp    b2s   b2s_b  vdda  vssa  bootsw
+xb2sn  x1n   bn    b2s   b2s_b  vdda  vssa  bootsw
 xb2i   bp    bn    b2i   b2i_b  vdda  vssa  tg wn=8u wp=24u
 
 * ------------------------------------------------------------------------

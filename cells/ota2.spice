@@ -58,11 +58,13 @@ xm6p   outp  cmc   vdda  vdda  sg13_lv_pmos w=8u   l=1u  ng=4
 xm6n   outn  cmc   vdda  vdda  sg13_lv_pmos w=8u   l=1u  ng=4
 
 * Miller compensation
-* 36u of rppd, because 29u left the transfer-phase margin at 60 degrees at fast
-xccp   zp    outp  cap_cmim w=21.5u l=21.5u
-xccn   zn    outn  cap_cmim w=21.5u l=21.5u
-xrzp   d1p   zp    vssa  rppd w=0.5u l=36u
-xrzn   d1n   zn    vssa  rppd w=0.5u l=36u
+* Set for beta = 1 in reset, which needs 0.63 pF and 42u for 45 deg at
+* fast. A larger cap slows the transfer (beta near 0.22) past 0.1 % in the
+* six windows at slow.
+xccp   zp    outp  cap_cmim w=25u l=25u
+xccn   zn    outn  cap_cmim w=25u l=25u
+xrzp   d1p   zp    vssa  rppd w=0.5u l=42u
+xrzn   d1n   zn    vssa  rppd w=0.5u l=42u
 
 * ------------------------------------------------------------------------
 * power-down

@@ -106,15 +106,22 @@ xlb_i2       an_i2      p1   p1b  bn_i2      b_i2       vdda vssa swdrv_lat
 xlb_cmp      an_cmp     p1   p1b  bn_cmp     b_cmp      vdda vssa swdrv_lat
 
 * shared terms
+* runa is latch A alone, steady through phase 1, for the input switches.
+* idle needs both latches, so it asserts in phase 1 only and never ties
+* the cap tops to VCM during the last transfer (the phase 2 in which
+* RST_INT rises).
 xpdb_g      pdb      pd                     vdda vssa swdrv_inv wn=0.3u wp=0.6u
-xidleb_g    idleb    a_rst_int pd           vdda vssa swdrv_nor2
+xruna_g     runa     a_rst_int pd           vdda vssa swdrv_nor2
+xidleb_g    idleb    a_rst_int b_rst_int pd vdda vssa swdrv_aoi21
 xrun_g      run      b_rst_int pd           vdda vssa swdrv_nor2
 
 * integrator 1
+* The cap tops rest at VCM while idle, the input switches open, so the
+* boot caps stay charged and the pins draw nothing.
 xtops_g     tops     p1b idleb              vdda vssa swdrv_nand2
 xtops_b_g   tops_b   tops                   vdda vssa swdrv_inv
-xbots_g     bots     p1db idleb             vdda vssa swdrv_nand2
-xbots_b_g   bots_b   bots                   vdda vssa swdrv_inv
+xbots_b_g   bots_b   p1d runa               vdda vssa swdrv_nand2
+xbots_g     bots     bots_b                 vdda vssa swdrv_inv
 xtopi_b_g   topi_b   p2 run                 vdda vssa swdrv_nand2
 xtopi_g     topi     topi_b                 vdda vssa swdrv_inv
 xboti_b_g   boti_b   p2d run                vdda vssa swdrv_nand2
@@ -181,6 +188,7 @@ xfck_g      fck      fckb                   vdda vssa swdrv_inv wn=1.5u wp=3u
 * wire load
 xcw_pdb      pdb      vssa cparasitic c=5f
 xcw_idleb    idleb    vssa cparasitic c=2f
+xcw_runa     runa     vssa cparasitic c=2f
 xcw_run      run      vssa cparasitic c=2f
 xcw_fckb     fckb     vssa cparasitic c=2f
 xcw_p1       p1       vssa cparasitic c=5f

@@ -143,9 +143,8 @@ A second reading of the plan and the specification raised two more cases.
 ------------------------------------
 
 The first converter on transistors was reviewed from its netlists, benches, sign-off configuration and
-logs. The findings fixed so far are below. The remaining findings of that review (R16 to R20 and R22 to
-R27, on the switches, the loop and start-up benches and the noise estimate) are not fixed yet, and the
-rows that they touch stay in signoff/pending.
+logs, and a second reviewer then read the fixes of R15 to R22 against the specification and the
+circuits and found R23 to R27. Each finding is below with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +174,95 @@ rows that they touch stay in signoff/pending.
      - serious
      - The deck sets no reltol. Its charge, current and gmin floors stay, with their reason in the deck.
      - convert at every corner
+   * - R16
+     - The input transmission gates had a dead band near mid-rail at slow (46.9 kΩ for 8/24 µm, 198 kΩ
+       for 16/48 µm), so settling read 0.117 % against 0.02 %. The C21 gates reached about 10 kΩ at
+       0.55 V, and the input range reached 1.15 V, above VDDA at slow.
+     - serious
+     - The input switches, the input bottom short and the C21 sampling switches are one bootstrapped
+       NMOS cell, bootsw. The input common mode is 0.25 V to 0.8 V, so every pin level lies in 0 V to
+       1.05 V.
+     - settle at slow (settling 0.0123 %, int1_ron_input 0.81 kΩ, int2_ron_c21 0.49 kΩ), convert at
+       every corner, doc/switches.md
+   * - R17
+     - bias_start and wake judged each copy against its own final value, so a bias that never starts
+       read 0 % and passed, and the start-up fault was caught only where the .ic levels happened to
+       start the loop.
+     - serious
+     - Each bias copy is held against its own final value, against the median of the eight copies and
+       the median against its designed range of 5 µA to 20 µA. Initial states are forced from sources at
+       fractions of the corner's supply through switches that open after 1 ns. wake holds the bias
+       current against the same range and each OTA output common mode against its final value, and
+       within 30 mV of VCM as a check that the loop works.
+     - bias_start at every corner, the planted fault bias_no_startup (caught at typical and slow; at
+       fast 105 °C leakage starts the core without the start-up), wake at every corner
+   * - R18
+     - ota1_loop measured the φ2 transfer and reset only, and ota2_loop used ideal bias sources.
+     - serious
+     - Both benches run the product's int1, int2 and flash cells, biased by the bias and vcm cells, in
+       every configuration (transfer, C21 or flash sampling, hold, reset), and take the worst. The loop
+       gain comes from current injected at the summing nodes and at the outputs, checked against a
+       broken-loop run within 0.25°. The new figures miss the 60° rows: ota1 50.6° at fast in the
+       transfer, ota2 46.8° at fast in flash sampling. ota2's compensation was raised to 0.63 pF and
+       42 µm; ota1's trade against settling is in doc/failures/ota1-phase-margin.md.
+     - ota1_loop and ota2_loop at every corner; rows ota1_pm and ota2_pm open in signoff/pending
+   * - R19
+     - The idle term of the φ1 lines came from latch A alone, so in the φ2 in which RST_INT rose the
+       input switches, the bottom short and the cap tops were on together and shorted the pins.
+     - serious
+     - The cap tops take the idle term from both latches, so it asserts in φ1 only. The input switches
+       take latch A, steady through φ1, and are held open while idle (R27), so they never close in φ2.
+     - project row pin_short in convert at every corner (peak current from VINP to VINN in that φ2,
+       71 pA at typical 0.45 V)
+   * - R20
+     - noise.py referred ota1 flicker noise to the input with the white-noise weight, counted DAC1 kT/C
+       in seven sub-periods and took the cap edge term per metre.
+     - serious
+     - The OTA spectrum is weighted by the conversion's own |H(f)|², built from the sub-period weights
+       of the 64-period conversion, DAC1 is counted in all eight sub-periods, and the edge term is per
+       µm. The tests include known 1/f and white spectra and a time-domain check of the 1/f weighting.
+     - noise at slow (50.5 µV), tests/test_noise.py
+   * - R22
+     - offset and settle reached their operating point only by the transient fallback, and pd left out
+       VDDD without saying so.
+     - minor
+     - offset, settle, pd, wake and stress start from a power-up ramp with uic; the loop benches converge
+       their operating points by gmin stepping. pd states that its figure is VDDA and VREF, and that VDDD
+       feeds only the logic.
+     - offset, settle and pd, with no fallback note in their logs
+   * - R23
+     - A bootstrap at 1.32 V held its gate near IN + VDDA, 1.82 V from the far plate of the bottom
+       short at fast with the inputs at 1.05 V and 0.55 V.
+     - serious
+     - The boost is about 0.8·VDDA (75 fF against about 20 fF on the gate), the boot cap bottom sits at
+       the mean of both channel ends in every use, and the gate pull-down is cascoded at VDDA.
+     - bench stress at fast: project row boot_stress (boosted gate to channel, 1.07 V) and row
+       boot_devices (every device, 1.329 V, open, doc/failures/bootsw-device-voltage.md)
+   * - R24
+     - A bootstrapped switch has no DC on-state, so an operating point or an AC bench reads it as off.
+     - serious
+     - The Ron rows come from the φ1 settling of a known 20 pF in a clocked transient (bench settle), with
+       known-answer tests of that measure on ideal resistors (tests/test_ron_measure.py). The loop
+       benches take a configuration with a bootstrap closed from a clocked transient.
+     - settle at slow, tests/test_ron_measure.py, ota1_loop and ota2_loop
+   * - R25
+     - The conversion time was measured with the deck's raised floors; dropping them would have taken
+       CI near 100 min.
+     - serious
+     - The deck keeps chgtol, abstol and gmin with their reason and no reltol. The step breakpoints of
+       R15 replace the 500 ps cap.
+     - CI wall time printed by .ci/run, README section 7
+   * - R26
+     - A 0.3 V floor on the input common mode cut off the bottom 60 codes of the 16-period scale for a
+       ground-referenced sensor read against VINN at VREF.
+     - serious
+     - The input common mode is 0.25 V to 0.8 V and the NMOS bootstraps have most drive at 0 V.
+     - crossing runs of settle and convert at slow and fast with VINP at 0 V and VINN at 0.5 V
+       (doc/crossings.md)
+   * - R27
+     - The idle term held the input switches on through IDLE, WAKE and RESET, so the boosted nodes
+       drooped by leakage and inputs above about 0.8 V left the bottoms floating.
+     - minor
+     - Idle holds the input switches and the bottom short open, so the boot caps stay charged and the
+       pins draw nothing in power-down. The Cin bottoms float in power-down.
+     - pd, wake and convert from power-down

@@ -52,7 +52,7 @@ The macro has the pins below.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.08 V to 1.32 V |
 | VDDD, VSSD | supply | logic supply |
-| VINP, VINN | input | differential input, ±0.5 V, common mode 0.3 V to 0.9 V |
+| VINP, VINN | input | differential input, ±0.5 V, common mode 0.25 V to 0.8 V (pin levels 0 V to 1.05 V) |
 | VREF | input | 0.5 V reference, about 15 µA |
 | CLK | input | 8 MHz clock, φ1 is the low half |
 | RST_N | input | asynchronous reset of the logic, active low |

@@ -73,7 +73,9 @@ The sources are laid out one view to a folder.
 | benches/ | ngspice testbenches and the noise estimate script |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests, the logic testbench and the planted faults |
-| doc/ | internal signals, switch table, design review and design-failure notes |
+| layout/ | the klayout.db script that draws int1, its planted fault and its layout note |
+| crossings/ | the corners at the crossings of the ranges and the script that runs them outside CI |
+| doc/ | internal signals, switch table, crossings, design review and design-failure notes |
 
 ## 4. Set-up and use
 
@@ -83,7 +85,8 @@ the sign-off command `signoff`. Two commands do all the set-up on a fresh machin
     make convert VIN=0.2     # one 16-period conversion at typical, prints the code
     make test                # builds the logic and runs the tests
 
-`make signoff` runs the whole sign-off, as CI does with `.ci/run`.
+`make layout` draws int1 into build/layout, which both sign-off configurations need. `make signoff` runs
+the sign-off of signoff/adc.toml, and `.ci/run` runs every configuration in signoff/, as CI does.
 
 ## 5. Sign-off
 
@@ -94,38 +97,39 @@ the verdict is then SIGNOFF OPEN.
 
 ## 6. Results
 
-The first cut is a schematic on transistors, with estimated wire loads, run by the benches of
-signoff/adc.toml. Run A is `.ci/run` in a clean clone of commit 3a37634, stopped once its single-run
-benches had finished. Run C is `signoff sim signoff/adc.toml convert --corner C --at
-vin=-0.45,-0.15,0,0.2,0.45` for each of the three corners, and `signoff sim signoff/adc.toml pd wake
-phases`, on the circuits of the commit that holds this README, with the restoring pairs in phasegen and
-the step breakpoints of the convert deck. All 15 conversions of run C ran to their end. Rows whose
-benches did not change since run A keep the figure of run A or of the earlier run B (README of commit
-8a09e8c). A whole `.ci/run` of this commit was not run in the session. Every source is the schematic.
+The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 389 µm) and every other block a
+schematic with estimated wire loads. signoff/adc.toml simulates the extracted int1 (C only), and
+signoff/int1.toml runs its DRC, LVS, extraction and one row. The runs named below are these. Run D:
+`signoff sim signoff/adc.toml BENCH --corner C` with int1 extracted, on the circuits of commit 8acffdf.
+Run E: the same on the schematic int1, before the layout key went in. Run F: the crossing runs of
+doc/crossings.md. Run G: `signoff run signoff/int1.toml`. CI of commit 8acffdf runs every row whole; its
+output is the record of the commit, and the figures below come from the runs named beside them.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
-| convert_typical | ≤ 4 codes | 0.5 to 1.5 codes, five inputs | typical | C |
-| convert_corners | ≤ 6 codes | 1.5 codes worst of 15 (typical and fast ±0.45 V), 0.5 codes at every slow input | all | C |
-| power | ≤ 1.0 mW | 0.451 mW (0.243 mW slow, 0.792 mW fast) | typical | C |
-| x1 peak (R6, printed only) | | 0.481 V differential at 0.45 V | typical | C |
-| noise | ≤ 60 µV | 28.9 µV (kT/C 15.6 µV, ota1 24.3 µV, an estimate from .noise) | slow, 105 °C | A |
-| offset | ±6 mV (mean ± 3σ, 10 samples) | mean −0.18 mV, σ 1.72 mV | typical | A |
-| settling | ≤ 0.02 % | 0.117 %, not met | slow | A |
-| pd_current | ≤ 5 µA | 2.87 µA | fast | C |
-| wake_bias | ≤ 1 % | 0.0016 % | slow | C |
-| wake_cm | ≤ 5 mV | 2.13 mV | slow | C |
-| int1_ron_input (project) | ≤ 5 kΩ | 46.9 kΩ, not met | slow | A |
-| ota1_pm, ota1_cm_pm | ≥ 60°, ≥ 45° | 61.2° (fast), 121.1° (slow) | all | B |
-| ota2_pm, ota2_cm_pm | ≥ 60°, ≥ 45° | 63.0° (fast), 138.1° (slow) | all | B |
-| bias_start | ≤ 1 % | 0.026 %, worst of eight initial states | slow | B |
-| ota1_reset_pm, ota2_reset_pm (project) | ≥ 45° | 82.7°, 55.2° | fast | B |
-| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | B |
-| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | B |
-| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns (fast), 56.7 ns (slow), 0.11 mV (fast) | all | C |
-| logic_sequence (project) | 0 failures | 0 | typical | `signoff sim signoff/adc.toml sequence` |
-| sndr, inl, agree | | not built (model) | | |
-| logic and flow rows | | not built | | |
+| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 1.5 codes at ±0.45 V at every corner; 0.5 codes at slow and fast with VINP 0 V, VINN 0.5 V | all | schematic E, extracted F |
+| power | ≤ 1.0 mW | 0.452 mW (0.244 mW slow, 0.791 mW fast) | typical | schematic E |
+| pin_short (project) | ≤ 1 µA | 71 pA at typical, 0.32 µA at slow with VINP 0 V | all | schematic E, extracted F |
+| settling | ≤ 0.02 % | 0.0069 % (schematic 0.0123 %) | slow | extracted D |
+| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ | slow | D |
+| boot_stress (project) | ≤ 1.32 V | 1.07 V on the schematic; 99 on the layout, whose boost of 0.65 V is under its floor (open) | fast | E, D |
+| boot_devices (project) | ≤ 1.32 V | 1.329 V schematic, 1.342 V extracted (open) | fast | E, D |
+| noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | D |
+| offset | ±6 mV, mean ± 3σ of 10 samples | 8.41 mV on the layout (open), 5.67 mV on the schematic | typical | D, E |
+| pd_current | ≤ 5 µA | 2.46 µA | fast | E |
+| pin_pd (project) | ≤ 100 nA | 5.3 nA | fast | E |
+| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0002 %, 1.80 mV (CM within 14.6 mV and 27.7 mV of VCM) | fast | E |
+| bias_start | ≤ 1 % | 0.032 % (10.3 µA typical, 6.0 µA slow, 16.8 µA fast) | slow | E |
+| ota1_pm | ≥ 60° | 54.1° typical, 46.0° fast, 63.4° slow in the φ2 transfer (open) | all | extracted D |
+| ota1_cm_pm, ota1_reset_pm | ≥ 45° | 105.5°, 46.7° (fast) | all | extracted D |
+| ota2_pm | ≥ 60° | 51.3° typical, 57.0° slow, 46.8° fast in flash sampling (open) | all | E |
+| ota2_cm_pm, ota2_reset_pm | ≥ 45° | 123.6°, 47.3° (fast) | all | E |
+| flash rows, phase rows, enable_latch (project) | as in signoff/adc.toml | 2 ns, 1.25 mV, 0.26 V; 2.34 ns, 56.7 ns, 0.11 mV | slow, fast | earlier runs, benches unchanged |
+| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.97 mV to 43.06 mV | all | extracted G |
+| sndr, inl, agree, logic and flow rows | | not built | | |
+
+int1 passes DRC on one thread with the kit's deck and LVS (121 devices, 31 ports), and its planted fault
+(a Cin unit moved onto the Cu bottom) is caught by LVS (run G). Antenna and density rules were not run.
 
 The power figure is the mean of VDDA, VDDD and VREF power over the 16 periods. VDDD feeds only the
 transistor buffers between the logic and the core, because the logic runs in d_cosim and draws no
@@ -136,10 +140,11 @@ prints.
 
 ## 7. Simulation time
 
-A 16-period conversion of the whole macro (tmadc with the logic in d_cosim, about 920 MOS) simulates
-19.9 µs of transient. In run C the 15 conversions shared the eight cores and each took about 51 min
-of wall time. A side run of typical 0.45 V, with breakpoints from 1.5 ns to 7 ns only, took 19 min
-while about six simulations shared the machine. That is far over the target of 8 minutes on one
-core, and no time on a quiet core was measured. The convert
-deck keeps raised charge, current and gmin floors, with their reason in the deck, and places step
-breakpoints around each phase launch in place of a step cap (doc/failures/convert-timestep.md).
+A 16-period conversion of the whole macro (tmadc with the logic in d_cosim) simulates 19.9 µs of
+transient. With bootsw in place, one conversion at slow 0.45 V took 36.7 min while about ten
+simulations shared the eight cores (`signoff sim signoff/adc.toml convert --corner slow --at vin=0.45`,
+schematic int1), and one at typical 0.45 V took 20 min with about six sharing them. No time on a quiet
+core was measured, and both are far over the target of 8 minutes on one core. The convert deck keeps
+raised charge, current and gmin floors, with their reason in the deck, and places step breakpoints
+around each phase launch in place of a step cap (doc/failures/convert-timestep.md). .ci/run prints its
+own wall time.

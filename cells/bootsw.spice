@@ -4,8 +4,8 @@
 .subckt bootsw in out ck ckb vdda vssa
 
 * main switch
-* 4u: 0.67 kOhm at 1.05 V at ss -40 C, far under 5 kOhm, with little
-* gate load for the boot cap to share with
+* 4u: 0.81 kOhm at worst over 0 V to 1.05 V at ss -40 C (bench settle),
+* far under 5 kOhm, with little gate load for the boot cap to share with
 xmain  in    g     out   vssa  sg13_lv_nmos w=4u   l=0.13u
 
 * boot cap bottom, from both channel ends
@@ -17,7 +17,9 @@ xbout  bot   g     out   vssa  sg13_lv_nmos w=1u   l=0.13u
 xbdis  bot   ckb   vssa  vssa  sg13_lv_nmos w=2u   l=0.13u
 
 * boot cap
-* 75 fF against about 20 fF on g and top sets the boost near 0.8 VDDA
+* 75 fF against about 20 fF of devices on g and top sets the boost near
+* 0.8 VDDA on the schematic. The wiring of the drawn int1 about doubles
+* that load, and the boost there falls to 0.65 V at fast.
 xcb    top   bot   cap_cmim w=7.02u l=7.02u
 
 * top charge from VDDA while g is low

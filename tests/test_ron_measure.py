@@ -64,18 +64,16 @@ def test_twice_the_resistance(tmp_path):
     assert ron_input == pytest.approx(2.0, rel=0.03)
 
 
-def test_worst_at_the_top(tmp_path):
+@pytest.mark.parametrize("expression, worst_input, worst_c21", [
     # rises with the level: worst at 1.05 V, and at 0.6 V inside the C21 range
-    ron_input, ron_c21 = run(tmp_path, resistor("1k + 1k*v(in)"))
-    assert ron_input == pytest.approx(2.05, rel=0.05)
-    assert ron_c21 == pytest.approx(1.6, rel=0.05)
-
-
-def test_worst_at_the_bottom(tmp_path):
+    ("1k + 1k*v(in)", 2.05, 1.6),
     # falls with the level: worst at 0 V, and at 0.1 V inside the C21 range
-    ron_input, ron_c21 = run(tmp_path, resistor("2k - 1k*v(in)"))
-    assert ron_input == pytest.approx(2.0, rel=0.05)
-    assert ron_c21 == pytest.approx(1.9, rel=0.05)
+    ("2k - 1k*v(in)", 2.0, 1.9),
+])
+def test_worst_in_either_direction(tmp_path, expression, worst_input, worst_c21):
+    ron_input, ron_c21 = run(tmp_path, resistor(expression))
+    assert ron_input == pytest.approx(worst_input, rel=0.05)
+    assert ron_c21 == pytest.approx(worst_c21, rel=0.05)
 
 
 def test_open_switch_fails(tmp_path):

@@ -99,37 +99,37 @@ the verdict is then SIGNOFF OPEN.
 
 The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 389 µm) and every other block a
 schematic with estimated wire loads. signoff/adc.toml simulates the extracted int1 (C only), and
-signoff/int1.toml runs its DRC, LVS, extraction and one row. The runs named below are these. Run D:
-`signoff sim signoff/adc.toml BENCH --corner C` with int1 extracted, on the circuits of commit 8acffdf.
-Run E: the same on the schematic int1, before the layout key went in. Run F: the crossing runs of
-doc/crossings.md. Run G: `signoff run signoff/int1.toml`. CI of commit 8acffdf runs every row whole; its
-output is the record of the commit, and the figures below come from the runs named beside them.
+signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI is `.ci/run` in a clean clone of commit
+8acffdf with an empty HOME: SIGNOFF OPEN for adc, SIGNOFF PASS for int1, 4683 s of wall time. Run E is
+`signoff sim signoff/adc.toml BENCH --corner C` on the schematic int1, before its layout key went in.
+Every figure below is the worst over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
-| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 1.5 codes at ±0.45 V at every corner; 0.5 codes at slow and fast with VINP 0 V, VINN 0.5 V | all | schematic E, extracted F |
-| power | ≤ 1.0 mW | 0.452 mW (0.244 mW slow, 0.791 mW fast) | typical | schematic E |
-| pin_short (project) | ≤ 1 µA | 71 pA at typical, 0.32 µA at slow with VINP 0 V | all | schematic E, extracted F |
-| settling | ≤ 0.02 % | 0.0069 % (schematic 0.0123 %) | slow | extracted D |
-| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ | slow | D |
-| boot_stress (project) | ≤ 1.32 V | 1.07 V on the schematic; 99 on the layout, whose boost of 0.65 V is under its floor (open) | fast | E, D |
-| boot_devices (project) | ≤ 1.32 V | 1.329 V schematic, 1.342 V extracted (open) | fast | E, D |
-| noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | D |
-| offset | ±6 mV, mean ± 3σ of 10 samples | 8.41 mV on the layout (open), 5.67 mV on the schematic | typical | D, E |
-| pd_current | ≤ 5 µA | 2.46 µA | fast | E |
-| pin_pd (project) | ≤ 100 nA | 5.3 nA | fast | E |
-| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0002 %, 1.80 mV (CM within 14.6 mV and 27.7 mV of VCM) | fast | E |
-| bias_start | ≤ 1 % | 0.032 % (10.3 µA typical, 6.0 µA slow, 16.8 µA fast) | slow | E |
-| ota1_pm | ≥ 60° | 54.1° typical, 46.0° fast, 63.4° slow in the φ2 transfer (open) | all | extracted D |
-| ota1_cm_pm, ota1_reset_pm | ≥ 45° | 105.5°, 46.7° (fast) | all | extracted D |
-| ota2_pm | ≥ 60° | 51.3° typical, 57.0° slow, 46.8° fast in flash sampling (open) | all | E |
-| ota2_cm_pm, ota2_reset_pm | ≥ 45° | 123.6°, 47.3° (fast) | all | E |
-| flash rows, phase rows, enable_latch (project) | as in signoff/adc.toml | 2 ns, 1.25 mV, 0.26 V; 2.34 ns, 56.7 ns, 0.11 mV | slow, fast | earlier runs, benches unchanged |
-| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.97 mV to 43.06 mV | all | extracted G |
+| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI |
+| power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI |
+| pin_short (project) | ≤ 1 µA | 0.099 µA | all | extracted, CI |
+| settling | ≤ 0.02 % | 0.0069 % (0.0123 % on the schematic, E) | slow | extracted, CI |
+| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ | slow | CI |
+| boot_stress (project) | ≤ 1.32 V | 99, the boost of 0.65 V is under its floor (open); 1.07 V on the schematic, E | fast | extracted, CI |
+| boot_devices (project) | ≤ 1.32 V | 1.342 V (open); 1.329 V on the schematic, E | fast | extracted, CI |
+| noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | CI |
+| offset | ±6 mV, mean ± 3σ of 10 samples | 8.41 mV (open); 5.67 mV on the schematic, E | typical | extracted, CI |
+| pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.43 µA, 5.4 nA | fast | extracted, CI |
+| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0020 %, 3.42 mV | all | extracted, CI |
+| bias_start | ≤ 1 % | 0.032 % | all | CI |
+| ota1_pm, ota1_cm_pm, ota1_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.0° (open), 105.5°, 46.7° | all | extracted, CI |
+| ota2_pm, ota2_cm_pm, ota2_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.8° (open), 123.6°, 47.3° | all | extracted, CI |
+| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | CI |
+| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | CI |
+| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI |
+| logic_sequence (project) | 0 failures | 0 | typical | CI |
+| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.97 mV to 43.06 mV | all | extracted, CI |
 | sndr, inl, agree, logic and flow rows | | not built | | |
 
 int1 passes DRC on one thread with the kit's deck and LVS (121 devices, 31 ports), and its planted fault
-(a Cin unit moved onto the Cu bottom) is caught by LVS (run G). Antenna and density rules were not run.
+(a Cin unit moved onto the Cu bottom) is caught by LVS. Antenna and density rules were not run. The
+crossing runs are in doc/crossings.md.
 
 The power figure is the mean of VDDA, VDDD and VREF power over the 16 periods. VDDD feeds only the
 transistor buffers between the logic and the core, because the logic runs in d_cosim and draws no
@@ -146,5 +146,5 @@ simulations shared the eight cores (`signoff sim signoff/adc.toml convert --corn
 schematic int1), and one at typical 0.45 V took 20 min with about six sharing them. No time on a quiet
 core was measured, and both are far over the target of 8 minutes on one core. The convert deck keeps
 raised charge, current and gmin floors, with their reason in the deck, and places step breakpoints
-around each phase launch in place of a step cap (doc/failures/convert-timestep.md). .ci/run prints its
-own wall time.
+around each phase launch in place of a step cap (doc/failures/convert-timestep.md). Run CI took
+4683 s, over the 60 min aimed for, because its 15 conversions now carry the extracted int1.

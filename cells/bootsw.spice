@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * bootsw.spice  bootstrapped NMOS sampling switch
 * ------------------------------------------------------------------------
-.subckt bootsw in out ck ckb vdda vssa
+.subckt bootsw in out ck ckb vdda vssa cb=7.02u
 
 * main switch
 * 4u: 0.81 kOhm at worst over 0 V to 1.05 V at ss -40 C (bench settle),
@@ -16,11 +16,11 @@ xbin   bot   g     in    vssa  sg13_lv_nmos w=1u   l=0.13u
 xbout  bot   g     out   vssa  sg13_lv_nmos w=1u   l=0.13u
 xbdis  bot   ckb   vssa  vssa  sg13_lv_nmos w=2u   l=0.13u
 
-* boot cap
-* 75 fF against about 20 fF of devices on g and top sets the boost near
-* 0.8 VDDA on the schematic. The wiring of the drawn int1 about doubles
-* that load, and the boost there falls to 0.65 V at fast.
-xcb    top   bot   cap_cmim w=7.02u l=7.02u
+* boot cap, cb a side
+* 7.02u (75 fF) against about 20 fF of devices on g and top sets the boost
+* near 0.8 VDDA where the wiring is short. The input switches of the drawn
+* int1 carry about 40 fF more wiring, so they take 10.15u (156 fF).
+xcb    top   bot   cap_cmim w={cb} l={cb}
 
 * top charge from VDDA while g is low
 * The well follows top, which rises above VDDA when the switch is on.

@@ -51,9 +51,12 @@ xcinn5 tn    bn    cap_cmim w=8.11u l=8.11u
 
 * input switches and bottom short, bootstrapped
 * A transmission gate has a dead band near mid-rail at slow. The pins reach
-* 0 V to 1.05 V, where these stay under 0.7 kOhm.
-xbotsp vinp  bp    bots  bots_b  vdda  vssa  bootsw
-xbotsn vinn  bn    bots  bots_b  vdda  vssa  bootsw
+* 0 V to 1.05 V, where these stay under 0.81 kOhm at slow. The input
+* switches take a 156 fF boot cap against the wiring of the drawn gate net.
+* The bottom short keeps 75 fF, because its cap takes its charge from bp
+* and bn as it closes.
+xbotsp vinp  bp    bots  bots_b  vdda  vssa  bootsw cb=10.15u
+xbotsn vinn  bn    bots  bots_b  vdda  vssa  bootsw cb=10.15u
 xboti  bp    bn    boti  boti_b  vdda  vssa  bootsw
 
 * ------------------------------------------------------------------------

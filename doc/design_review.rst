@@ -234,10 +234,12 @@ circuits and found R23 to R27. Each finding is below with its fix and the run th
      - A bootstrap at 1.32 V held its gate near IN + VDDA, 1.82 V from the far plate of the bottom
        short at fast with the inputs at 1.05 V and 0.55 V.
      - serious
-     - The boost is about 0.8·VDDA (75 fF against about 20 fF on the gate), the boot cap bottom sits at
-       the mean of both channel ends in every use, and the gate pull-down is cascoded at VDDA.
-     - bench stress at fast: project row boot_stress (boosted gate to channel, 1.07 V) and row
-       boot_devices (every device, 1.329 V, open, doc/failures/bootsw-device-voltage.md)
+     - The boost is about 0.67·VDDA at fast on the drawn int1 (156 fF on the input switches against
+       about 60 fF of devices and wiring), the boot cap bottom sits at the mean of both channel ends in
+       every use, and the gate pull-down is cascoded at VDDA.
+     - bench stress at fast on the extracted int1: project row boot_stress (boosted gate to channel,
+       1.087 V) and row boot_devices (every device, 1.348 V, open,
+       doc/failures/bootsw-device-voltage.md)
    * - R24
      - A bootstrapped switch has no DC on-state, so an operating point or an AC bench reads it as off.
      - serious

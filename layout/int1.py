@@ -513,10 +513,12 @@ def place_caps(spread, taken):
         return sum(xs) / len(xs)
 
     x = 37.0
-    for prefix in sorted(("bsp", "bi", "bsn"), key=lambda p: centre([p + ".top", p + ".bot"])):
-        x = max(x, snap(centre([prefix + ".top", prefix + ".bot"]) - 3.51))
-        CAPS.append([x, top - 7.02, 7.02, prefix + ".top", free(x + 5.5, taken), prefix + ".bot", free(x + 1.5, taken)])
-        x += 9.0
+    for prefix in sorted(BOOT, key=lambda p: centre([p + ".top", p + ".bot"])):
+        size = BOOT[prefix]
+        x = max(x, snap(centre([prefix + ".top", prefix + ".bot"]) - size / 2))
+        CAPS.append([x, top - size, size, prefix + ".top", free(x + size - 1.5, taken), prefix + ".bot",
+                     free(x + 1.5, taken)])
+        x += size + 2.0
     for x, top_net, bottom_net in ((20.0, "x1p", "cmc"), (31.0, "c.rop", "c.rcp"),
                                    (RIGHT - 28.11, "x1n", "cmc"), (RIGHT - 39.11, "c.ron", "c.rcn")):
         CAPS.append([x, None, 8.11, top_net, free(x + 6.0, taken), bottom_net, free(x + 2.0, taken)])
@@ -532,6 +534,7 @@ def place_caps(spread, taken):
 # Items: (kind, name, w, l, fingers, source, gate, drain, body). Nets inside
 # a block carry its prefix. Sizes follow cells/*.spice, and LVS holds them.
 MILLER, ZERO = 31.6, 8       # ota1 xccp side and xrzp length, um
+BOOT = {"bsp": 10.15, "bi": 7.02, "bsn": 10.15}     # boot cap side of each bootsw, um
 
 
 def ota1():

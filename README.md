@@ -102,6 +102,7 @@ schematic with estimated wire loads. signoff/adc.toml simulates the extracted in
 signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI is `.ci/run` in a clean clone of commit
 8acffdf with an empty HOME: SIGNOFF OPEN for adc, SIGNOFF PASS for int1, 4683 s of wall time. Run E is
 `signoff sim signoff/adc.toml BENCH --corner C` on the schematic int1, before its layout key went in.
+Run F is the same command on the extracted int1 after its input switches took 156 fF boot caps.
 Every figure below is the worst over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
@@ -109,10 +110,10 @@ Every figure below is the worst over the corners of its row unless the row says 
 | convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI |
 | power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI |
 | pin_short (project) | ≤ 1 µA | 0.099 µA | all | extracted, CI |
-| settling | ≤ 0.02 % | 0.0069 % (0.0123 % on the schematic, E) | slow | extracted, CI |
+| settling | ≤ 0.02 % | 0.0104 % (0.0069 % in CI with the 75 fF caps, 0.0123 % on the schematic, E) | slow | extracted, F |
 | int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ | slow | CI |
-| boot_stress (project) | ≤ 1.32 V | 99, the boost of 0.65 V is under its floor (open); 1.07 V on the schematic, E | fast | extracted, CI |
-| boot_devices (project) | ≤ 1.32 V | 1.342 V (open); 1.329 V on the schematic, E | fast | extracted, CI |
+| boot_stress (project) | ≤ 1.32 V | 1.087 V, boost 0.88 V; 99 in CI with the 75 fF caps, whose boost was 0.65 V | fast | extracted, F |
+| boot_devices (project) | ≤ 1.32 V | 1.348 V (open); 1.329 V on the schematic, E | fast | extracted, F |
 | noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | CI |
 | offset | ±6 mV, mean ± 3σ of 10 samples | 8.41 mV (open); 5.67 mV on the schematic, E | typical | extracted, CI |
 | pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.43 µA, 5.4 nA | fast | extracted, CI |
@@ -144,7 +145,9 @@ A 16-period conversion of the whole macro (tmadc with the logic in d_cosim) simu
 transient. With bootsw in place, one conversion at slow 0.45 V took 36.7 min while about ten
 simulations shared the eight cores (`signoff sim signoff/adc.toml convert --corner slow --at vin=0.45`,
 schematic int1), and one at typical 0.45 V took 20 min with about six sharing them. No time on a quiet
-core was measured, and both are far over the target of 8 minutes on one core. The convert deck keeps
+core was measured then. With the extracted int1 and the 156 fF input boot caps, one conversion at
+typical 0.45 V took 23.3 min with at most three other simulations running in its first ten minutes and
+none after (run F). Every figure is far over the target of 8 minutes on one core. The convert deck keeps
 raised charge, current and gmin floors, with their reason in the deck, and places step breakpoints
 around each phase launch in place of a step cap (doc/failures/convert-timestep.md). Run CI took
 4683 s, over the 60 min aimed for, because its 15 conversions now carry the extracted int1.

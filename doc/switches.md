@@ -14,7 +14,7 @@ bootstrapped NMOS switches, one cell (bootsw) for all five.
 
 ## 2. Bootstrapped switch
 
-While the switch is open, the boot cap (75 fF) is charged to VDDA, its bottom held at VSSA and its top
+While the switch is open, the boot cap is charged to VDDA, its bottom held at VSSA and its top
 pulled to VDDA by a PMOS whose gate is the switch gate. When the gate line rises, the cap top is connected
 to the gate and the bottom to the channel, so the gate sits a fixed boost above the signal. The bottom is
 tied to both channel ends through two small devices, so it sits at their mean. While the two ends still
@@ -34,6 +34,13 @@ at 40 ns into the on phase, from the standalone runs that sized the cell and fro
 At fast and low levels the charge PMOS conducts from VDDA while the gate is below VDDA, so the gate sits
 near VDDA there, 1.13 V above a level of 0.05 V. The gate stays within 1.32 V of either channel end in
 every case.
+
+The drawn int1 adds about 40 fF of wiring to the gate and top nets, and with 75 fF the boost of its
+input switches fell to 0.65 V at fast (0.49 VDDA). bootsw therefore takes its cap side as a parameter
+(cb, 7.02 µm or 75 fF by default), and int1's input switches use 10.15 µm (156 fF), which restores
+0.88 V at fast on the extracted int1 (`signoff sim signoff/adc.toml stress --corner fast`). The bottom
+short and the C21 switches keep 75 fF, because a larger cap on the bottom short takes more charge from bp
+and bn as it closes and cost the φ2 transfer its settling (doc/failures/bootsw-layout-boost.md).
 
 The gate lines keep each bootstrap open in IDLE and power-down, so the boot caps stay charged, the pins
 draw nothing and the Cin bottom plates float between the open switches.
@@ -72,7 +79,9 @@ run as `signoff sim signoff/adc.toml BENCH --corner slow`.
 
 Bench stress runs int1 and int2 for two periods at fast with VINP at 1.05 V and VINN at 0.55 V, the top
 of the input range, and takes the worst voltage between the terminals of every bootstrap device at every
-point. The boosted gate of each main switch stays within 1.07 V of either channel end (row boot_stress).
+point. The boosted gate of each main switch stays within 1.087 V of either channel end on the extracted
+int1 (row boot_stress).
 The devices that swing rail to rail in the off state (the charge PMOS, the gate pull-down and the control
 of the top-to-gate PMOS) carry VDDA itself, and edges coupled through the boot cap add up to 9 mV, so the
-worst over every device is 1.329 V against 1.32 V (row boot_devices, listed as open).
+worst over every device is 1.329 V on the schematic and 1.348 V on the extracted int1 against 1.32 V
+(row boot_devices, listed as open).

@@ -52,7 +52,10 @@ tops have only supplies beside them and no switched rail two tracks away, and th
 pair (sump and sumn, tp and tn, d1p and d1n and so on) share one track, so their stubs are equally
 long.
 
-The Miller capacitors sit over the sides of the transistor rows, on the x1 trunks. The CMFB
+The Miller capacitors sit over the sides of the transistor rows, on the x1 trunks, and the boot
+capacitors over their switches. The boot caps of the input switches are 10.15 µm a side (156 fF), because
+the drawn gate and top nets add about 40 fF to the 20 fF of their devices. The bottom short keeps 7.02 µm
+(75 fF). The CMFB
 capacitors sit below the last rail channel, because a few fF from a phase line onto their plates
 moved the output common mode by 24 mV in the step bench. Every port is a Metal4 trunk that ends at
 the bottom edge with its label there.
@@ -65,8 +68,8 @@ The run of `signoff run signoff/int1.toml` gave the results below.
 |---|---|
 | DRC, kit deck, one thread | no violation |
 | LVS | 121 devices and 31 ports match |
-| Extraction | 2784 fF of wiring |
-| int1_step.step_mv, 39 mV to 47.6 mV | 42.97 mV to 43.06 mV over typical, slow and fast |
+| Extraction | 2793 fF of wiring |
+| int1_step.step_mv, 39 mV to 47.6 mV | 42.99 mV to 43.03 mV over typical, slow and fast |
 | Planted fault (`layout/faults/swapped_unit.patch`) | caught by LVS |
 
 The extracted capacitance of the signal nets, in fF to every other net, is listed below.
@@ -80,12 +83,14 @@ The extracted capacitance of the signal nets, in fF to every other net, is liste
 | x1 | 556 | 546 |
 
 The step bench also prints the error of the second transfer 50 ns after topi rises against its held
-value. At slow it was 0.017 % on the schematic and 0.0007 % on the extracted layout. An earlier cut of
-the layout gave 0.041 %, so the settling row must be checked on the layout whenever either changes.
+value. In the run of the table above it was 0.0019 % at slow on the extracted layout, and 0.017 % on
+the schematic in an earlier run. An earlier cut of the layout gave 0.041 %, so the settling row must be
+checked on the layout whenever either changes.
 
 The offset bench without mismatch gave −0.19 mV on the schematic and +0.69 mV on the extracted
 layout at typical. Removing from the extracted netlist the capacitance between the summing nodes or
 tops and the gate lines (tops, topi, rst, dac, bots, boti, the CMFB phases) took an earlier cut from
 0.64 mV to 0.21 mV, and removing all their coupling to nets other than the supplies and the bottom
 plates took it to 0.007 mV. The remaining couplings are a few tenths of a fF to about 1 fF each, from
-the stubs of the switches and the input pair. Density and antenna rules were not run.
+the stubs of the switches and the input pair. The spread over mismatch comes from ota1 itself, and its
+analysis is in doc/failures/int1-offset.md. Density and antenna rules were not run.

@@ -25,5 +25,7 @@ Each attempt was run as `signoff sim signoff/adc.toml stress --corner fast`.
 
 ## 4. Status
 
-The row boot_devices stays open in signoff/pending at 1.329 V. The remaining excess is the coupled
-edge on rail-level nodes, which a wider hold device only divides further.
+The row boot_devices stays open in signoff/pending. The schematic read 1.329 V after attempt 3, and the
+drawn int1 with its 156 fF input boot caps reads 1.348 V (bootsw-layout-boost.md, attempt 3). The
+remaining excess is the coupled edge on rail-level nodes, which a wider hold device only divides
+further.

@@ -15,15 +15,18 @@ int1 the gate net runs across the transistor rows, and the wiring adds about as 
 
 | Attempt | Change | Boost at fast, layout | settle at slow, layout |
 |---|---|---|---|
-| 1 | 75 fF (kept) | 0.65 V | 0.0069 % |
+| 1 | 75 fF (first cut) | 0.65 V | 0.0069 % |
 | 2 | 156 fF in the cell and the drawing | 0.88 V (gate 1.11 V to channel) | 0.26 % |
+| 3 | 156 fF (10.15 µm) on the input switches only, 75 fF on the bottom short and in int2 | 0.88 V (gate 1.087 V to channel) | 0.0104 % |
 
-Both were run as `signoff sim signoff/adc.toml stress --corner fast` and `signoff sim signoff/adc.toml
-settle --corner slow` with int1's layout key in place. The cause of the settling loss with the larger cap
-was not found in the session.
+Each was run as `signoff sim signoff/adc.toml stress --corner fast` and `signoff sim signoff/adc.toml
+settle --corner slow` with int1's layout key in place. Attempt 3 differs from attempt 2 in the cap of
+the bottom short (and of the C21 switches, which bench settle does not load), so the settling loss came
+with the larger cap on the bottom short. Its bottom plate is discharged to VSSA while open and takes its
+charge from bp and bn when it closes in φ2, which the input switches take from the pins in φ1 instead.
 
 ## 4. Status
 
-The 75 fF cap is kept, since settling, a locked row, holds with it on the layout and the input switch
-still settles its caps. boot_stress stays open in signoff/pending. Shorter gate wiring in the drawing, or
-a larger cap together with the cause of the settling loss, is the next step.
+Attempt 3 is kept. bootsw takes its cap side as the parameter cb (7.02 µm by default), and int1's input
+switches set it to 10.15 µm in the schematic and the drawing. boot_stress is met on the drawn int1 at
+1.087 V. The bottom short keeps 75 fF, and its boost on the layout is not held by any row.

@@ -99,7 +99,9 @@ xdut   vdda 0 vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b
 * over 20 pF, from the error at 10 ns and 30 ns after the gate rises. It
 * runs from its own supply, so the power-down current below leaves it out.
 * The C21 sampling switches are the same cell, so their range of 0.1 V to
-* 0.6 V is read from the same ladder.
+* 0.6 V is read from the same ladder. The copy has the 75 fF cap and no
+* wiring, so its boost is near 0.8 VDDA, above the 0.67 VDDA of the drawn
+* input switches with their 156 fF.
 vdds   vdds  0  {vdd}
 vckr   ckr   0  pulse(0 {vdd} 252n 1n 1n 55n 125n)
 bckrb  ckr_b 0  v='{vdd}-v(ckr)'

@@ -111,7 +111,7 @@ Every figure below is the worst over the corners of its row unless the row says 
 | power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI |
 | pin_short (project) | ≤ 1 µA | 0.099 µA | all | extracted, CI |
 | settling | ≤ 0.02 % | 0.0104 % (0.0069 % in CI with the 75 fF caps, 0.0123 % on the schematic, E) | slow | extracted, F |
-| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ | slow | CI |
+| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, CI |
 | boot_stress (project) | ≤ 1.32 V | 1.087 V, boost 0.88 V; 99 in CI with the 75 fF caps, whose boost was 0.65 V | fast | extracted, F |
 | boot_devices (project) | ≤ 1.32 V | 1.348 V (open); 1.329 V on the schematic, E | fast | extracted, F |
 | noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | CI |

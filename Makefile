@@ -7,7 +7,7 @@ VIN      ?= 0.2
 CORNER   ?= typical
 BUILD    := build
 
-.PHONY: all rtl setup test convert signoff layout crossings clean
+.PHONY: all rtl model setup test convert signoff layout flow crossings clean
 
 all: rtl
 
@@ -25,6 +25,10 @@ rtl: $(BUILD)/adc_logic.vvp
 $(BUILD)/adc_logic.vvp: rtl/adc_logic.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# real-number model in Verilator
+model:
+	model/build.sh $(BUILD)/model
 
 test: rtl setup
 	python3 -m pytest -q tests
@@ -48,6 +52,10 @@ $(BUILD)/layout/int1.gds: layout/int1.py
 $(BUILD)/layout/int1_lvs.spice: $(INT1_CELLS)
 	mkdir -p $(BUILD)/layout
 	grep -hiv cparasitic $(INT1_CELLS) > $@
+
+# OpenROAD flow of the logic, with its slack and routing figures
+flow:
+	flow/run.sh
 
 # block benches at the crossings of the ranges, outside CI
 crossings: rtl setup

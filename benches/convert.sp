@@ -140,6 +140,7 @@ let pin_short_avg_ua = ishort_avg*1e6
 echo "pin_short_ua = $&pin_short_ua"
 echo "pin_short_avg_ua = $&pin_short_avg_ua"
 
+echo "x1_peak_v = $&x1_peak_v"
 echo "code = $&code"
 echo "code_err = $&code_err"
 echo "active_mw = $&active_mw"

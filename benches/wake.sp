@@ -79,6 +79,8 @@ let bias_err_pct = max(ib_final_err, ib_range_err)
 * common mode outside that window becomes the figure and fails the row.
 let cm1 = (v(xcore.x1p) + v(xcore.x1n))/2
 let cm2 = (v(xcore.x2p) + v(xcore.x2n))/2
+* waveforms for the datasheet plot, in the run folder
+wrdata wake_wave.txt ib1 cm1 cm2 v(xcore.vcm)
 meas tran cm1_at  avg cm1 from=2.9375u to=3.0625u
 meas tran cm1_fin avg cm1 from=6.8125u to=6.9375u
 meas tran cm2_at  avg cm2 from=2.9375u to=3.0625u

@@ -74,20 +74,23 @@ that covers it. A run named here is one of the benches of the sign-off configura
    * - R9
      - Input-sampling charge injection is signal dependent, 236 µV peak to peak with a 4 µm top switch.
      - serious
-     - A small φ1 top-plate switch, and a sampling-charge block bench that feeds the model.
-     - model bench (not built yet, listed in signoff/pending)
+     - A small φ1 top-plate switch (2 µm), and a sampling-charge block bench that feeds the model.
+     - model bench: benches/model_int1.sp measures the int1 transfer of eleven DC levels over ±0.45 V
+       on the extracted int1 and fits the sampling error that the model adds (rows sndr and inl)
    * - R10
      - Agreement within one code needs the φ1 settling of the input and DAC paths and the source
        impedances in the model.
      - serious
      - The model takes those terms from block benches at the same corner.
-     - agree row (not built yet, listed in signoff/pending)
+     - agree row: convert runs the transistor conversion and the model, fed by benches/model_int1.sp
+       (φ1 settling of both paths with the bench's 1 kΩ and 200 Ω sources) and benches/model_ota.sp
+       (VREF drop), on the same input at the same corner
    * - R11
      - With φ1 on CLK high and the logic on the falling edge, SELP and SELN raced the delayed φ1.
      - serious
      - φ1 is the CLK-low phase, the logic acts on rising edges only and the switch drivers latch every
        enable in the phase opposite to the one that it gates.
-     - convert at every corner, logic bench in tests/rtl
+     - convert at every corner, logic bench in tests/rtl, logic bench around the model in tests/logic
    * - R12
      - The VCM divider recharges about 8 pF at release, so wake_cm fails with 50 kΩ or with sampling
        switches that toggle during WAKE.

@@ -70,22 +70,25 @@ The sources are laid out one view to a folder.
 |---|---|
 | cells/ | one SPICE subcircuit for each block, from tmadc and adc_core down to tg |
 | rtl/adc_logic.sv | the conversion logic, run inside ngspice by d_cosim (Icarus) |
-| benches/ | ngspice testbenches and the noise estimate script |
+| benches/ | ngspice testbenches, the noise estimate, and the command benches of the model and the conversion |
+| model/ | the real-number SystemVerilog model (one module a block), its Verilator testbench and its measurements |
+| flow/ | the OpenROAD flow script of adc_logic, its constraints and its report |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests, the logic testbench and the planted faults |
+| tests/ | pytest tests, the logic testbenches (tests/rtl, tests/logic), test inputs and the planted faults |
 | layout/ | the klayout.db script that draws int1, its planted fault and its layout note |
 | crossings/ | the corners at the crossings of the ranges and the script that runs them outside CI |
-| doc/ | internal signals, switch table, crossings, design review and design-failure notes |
+| doc/ | datasheet and its plot script, internal signals, switch table, crossings, design review and design-failure notes |
 
 ## 4. Set-up and use
 
-The project needs ngspice 45 with d_cosim and ivlng, Icarus Verilog, the IHP SG13G2 PDK in $PDK_ROOT and
-the sign-off command `signoff`. Two commands do all the set-up on a fresh machine and run the work.
+The project needs ngspice 45 with d_cosim and ivlng, Icarus Verilog, Verilator 5, OpenROAD-flow-scripts in
+$FLOW_HOME, the IHP SG13G2 PDK in $PDK_ROOT and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine and run the work.
 
     make convert VIN=0.2     # one 16-period conversion at typical, prints the code
     make test                # builds the logic and runs the tests
 
-`make layout` draws int1 into build/layout, which both sign-off configurations need. `make signoff` runs
+`make layout` draws int1 into build/layout, which both sign-off configurations need. `make model` builds the
+Verilator model, and `make flow` runs the OpenROAD flow of the logic. `make signoff` runs
 the sign-off of signoff/adc.toml, and `.ci/run` runs every configuration in signoff/, as CI does.
 
 ## 5. Sign-off
@@ -102,7 +105,9 @@ schematic with estimated wire loads. signoff/adc.toml simulates the extracted in
 signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI is `.ci/run` in a clean clone of commit
 8acffdf with an empty HOME: SIGNOFF OPEN for adc, SIGNOFF PASS for int1, 4683 s of wall time. Run E is
 `signoff sim signoff/adc.toml BENCH --corner C` on the schematic int1, before its layout key went in.
-Run F is the same command on the extracted int1 after its input switches took 156 fF boot caps.
+Run F is the same command on the extracted int1 after its input switches took 156 fF boot caps. Run G is
+the same command for the benches model, convert, logic and flow that the real-number model and the
+logic's flow brought, with the model fed by its block benches on the extracted int1.
 Every figure below is the worst over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
@@ -126,7 +131,11 @@ Every figure below is the worst over the corners of its row unless the row says 
 | phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI |
 | logic_sequence (project) | 0 failures | 0 | typical | CI |
 | int1_step (int1.toml) | 39 mV to 47.6 mV | 42.97 mV to 43.06 mV | all | extracted, CI |
-| sndr, inl, agree, logic and flow rows | | not built | | |
+| sndr | ≥ 74 dB | 71.5 dB (open); 73.4 dB at typical, 74.4 dB at slow | fast | model, G |
+| inl | ≤ 1 LSB | 0.75 LSB | fast | model, G |
+| agree | ≤ 1 code | not yet measured | all | model and extracted |
+| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 | typical | model with ideal parameters, G |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, G |
 
 int1 passes DRC on one thread with the kit's deck and LVS (121 devices, 31 ports), and its planted fault
 (a Cin unit moved onto the Cu bottom) is caught by LVS. Antenna and density rules were not run. The

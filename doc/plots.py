@@ -43,12 +43,15 @@ def linearity(params, build, note):
     codes = run.run(params, run.dc_stimulus(levels), fast=False, folder=build, noise=False)
     static = measure.static_figures(levels, codes, periods=64)
     centres, inl = static["inl_levels"], static["inl_curve"]
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(centres, inl, lw=0.8)
-    axis.set_xlabel("differential input (V)")
-    axis.set_ylabel("INL (12-bit LSB)")
-    axis.set_title("INL, 64 periods, least-squares line (%s)" % note, fontsize=9)
-    axis.grid(alpha=0.3)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.8), sharex=True)
+    top.plot(levels, codes, lw=0.8)
+    top.set_ylabel("code, 64 periods")
+    top.set_title("transfer and INL, least-squares line (%s)" % note, fontsize=9)
+    bottom.plot(centres, inl, lw=0.8)
+    bottom.set_xlabel("differential input (V)")
+    bottom.set_ylabel("INL (12-bit LSB)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
     save(figure, "inl.png")
 
 

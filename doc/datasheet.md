@@ -108,7 +108,7 @@ The INL comes from a DC sweep of the model over ±0.45 V with 8 points per 12-bi
 Codes and levels are averaged in each LSB and the averaged transfer is fitted with a least-squares line.
 The bow follows ota1's finite gain, which makes the first integrator leak.
 
-![INL of the model at typical](inl.png)
+![Transfer and INL of the model at typical](inl.png)
 
 ## 7. Spectrum and noise
 

@@ -36,7 +36,10 @@ The level dependence of the gain costs little. The gain itself and the noise cos
 
 ## Fix
 
-Not fixed. A fix needs more gain in ota1 (wider NMOS loads and second stage for a lower saturation
-voltage at the same current, or longer devices) and less flicker noise (larger input pair), which changes
-ota1's phase margin, settling and offset and its drawn layout. No design attempt has been made yet, so
-the row stays in signoff/pending with its figure.
+Not fixed. A fix needs more gain in ota1 and less flicker noise. Longer NMOS devices raise the gain,
+but the third offset attempt (doc/failures/int1-offset.md) put the loads and m5 at L = 4 µm and lost
+ota1's phase margin (21.6° on the schematic) and settling (17.98 %), because the larger gates load the
+first-stage node. A larger input pair for the flicker noise loads the same node. The fix is therefore a
+new first stage for ota1 (a gain stage whose output node carries less gate area at the same gain) and a
+new drawing of int1, which was not started. No design attempt has been made on this row yet, so it stays
+in signoff/pending with its figure.

@@ -133,7 +133,7 @@ Every figure below is the worst over the corners of its row unless the row says 
 | int1_step (int1.toml) | 39 mV to 47.6 mV | 42.97 mV to 43.06 mV | all | extracted, CI |
 | sndr | ≥ 74 dB | 71.5 dB (open); 73.4 dB at typical, 74.4 dB at slow | fast | model, G |
 | inl | ≤ 1 LSB | 0.75 LSB | fast | model, G |
-| agree | ≤ 1 code | not yet measured | all | model and extracted |
+| agree | ≤ 1 code | 0 codes at the five inputs at typical, 1 code at 0.45 V at slow and fast | typical, slow, fast | model and extracted, G |
 | logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 | typical | model with ideal parameters, G |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, G |
 

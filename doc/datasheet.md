@@ -87,7 +87,7 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | 16-period resolution, rms | | 0.30 codes, 9.20 bits | 0.29 codes, 9.21 bits | 0.30 codes, 9.20 bits | model, G |
 | Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | **8.41 mV** | | | extracted, CI |
 | 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI |
-| Model against transistors, 16-period code | ≤ 1 code | not yet measured | | | model and extracted |
+| Model against transistors, 16-period code | ≤ 1 code | 0 codes (five inputs) | 1 code (0.45 V) | 1 code (0.45 V) | model and extracted, G |
 | Active power | ≤ 1.0 mW | 0.459 mW | | | extracted, CI |
 | Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.43 µA | extracted, F |
 | Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.0020 % worst | | | extracted, CI |

@@ -34,6 +34,18 @@ The model's own what-if runs on the typical parameter file separate the two term
 The level dependence of the gain costs little. The gain itself and the noise cost about 1.3 dB and
 2.4 dB.
 
+The same what-if runs on the fast parameter file set the targets of a fix: both terms must move.
+
+| ota1 gain table | Noise | SNDR at fast | INL at fast |
+|---|---|---|---|
+| as run G (563 V/V at 0 V) | 50.6 µV | 71.48 dB | 0.75 LSB |
+| as run G | 35 µV | 72.38 dB | 0.75 LSB |
+| × 4 | 50.6 µV | 73.52 dB | 0.39 LSB |
+| × 4 | 40 µV | 74.45 dB | 0.39 LSB |
+| × 10 | 35 µV | 75.23 dB | 0.32 LSB |
+
+So ota1 needs about 67 dB held over its output swing at fast and the conversion noise 40 µV or less.
+
 ## Fix
 
 Not fixed. A fix needs more gain in ota1 and less flicker noise. Longer NMOS devices raise the gain,

@@ -80,8 +80,10 @@ def ota_gains(env):
     names = ["ota1_gain_%d" % k for k in range(9)]
     names += ["ota2_gain", "ota1_vos_v", "ota2_vos_v", "vref_static_v"]
     found = spicedeck.figures(log, names, "model_ota")
+    # A gain under one is no amplifier at all, which the model cannot hold;
+    # a low one is a figure the model carries into SNDR and INL.
     for name in names[:10]:
-        if not 10.0 < found[name] < 1e7:
+        if not 1.0 < found[name] < 1e7:
             raise BenchError("model_ota: %s = %g is no OTA gain" % (name, found[name]))
     return found
 

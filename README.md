@@ -120,7 +120,7 @@ Every figure below is the worst over the corners of its row unless the row says 
 | boot_stress (project) | ≤ 1.32 V | 1.087 V, boost 0.88 V; 99 in CI with the 75 fF caps, whose boost was 0.65 V | fast | extracted, F |
 | boot_devices (project) | ≤ 1.32 V | 1.348 V (open); 1.329 V on the schematic, E | fast | extracted, F |
 | noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | CI |
-| offset | ±6 mV, mean ± 3σ of 10 samples | 8.41 mV (open); 5.67 mV on the schematic, E | typical | extracted, CI |
+| offset | ±6 mV, mean ± 3σ of 10 samples | −2.54 mV to 5.12 mV (CI2); 8.41 mV before the 156 fF boot caps (CI) | typical | extracted, CI2 |
 | pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.43 µA, 5.4 nA | fast | extracted, CI |
 | wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0020 %, 3.42 mV | all | extracted, CI |
 | bias_start | ≤ 1 % | 0.032 % | all | CI |

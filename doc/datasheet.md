@@ -85,7 +85,7 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | Input-referred noise, 64 periods | | 45.1 µV | 39.9 µV | 50.6 µV | schematic .noise and kT/C, G |
 | Input-referred noise, slow 105 °C | ≤ 60 µV | | 50.7 µV | | schematic .noise and kT/C, CI |
 | 16-period resolution, rms | | 0.30 codes, 9.20 bits | 0.29 codes, 9.21 bits | 0.30 codes, 9.20 bits | model, G |
-| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | **8.41 mV** | | | extracted, CI |
+| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −2.54 mV to 5.12 mV | | | extracted, CI2 |
 | 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI |
 | Model against transistors, 16-period code | ≤ 1 code | 0 codes (five inputs) | 1 code (0.45 V) | 1 code (0.45 V) | model and extracted, G |
 | Active power | ≤ 1.0 mW | 0.459 mW | | | extracted, CI |

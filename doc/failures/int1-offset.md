@@ -52,7 +52,10 @@ mean offset of 3.2 mV is the error of the unsettled transfers, not mismatch.
 
 ## 4. Status
 
-The loads cannot grow without slowing d1, and ota1's phase margin is already open. ota1 stays as built
-and the row offset stays open in signoff/pending with 8.41 mV. Meeting the row needs the offset of ota1
+The loads cannot grow without slowing d1, and ota1's phase margin is already open, so ota1 stays as
+built. The input switches of the drawn int1 then took 156 fF boot caps (doc/failures/bootsw-layout-boost.md),
+and the whole CI run of commit d20cdc9 (.ci/run in a clean clone) measured the row at −2.54 mV to 5.12 mV
+(mean ± 3σ of the same 10 samples), inside ±6 mV, so the row is met and left signoff/pending. The
+stretch row (±3 mV) is still missed. Meeting the row needs the offset of ota1
 kept out of the top-plate charge, for example an offset-compensated transfer that samples the tops
 against the summing node, or a chopped ota1. That is a change of the plan and was not tried.

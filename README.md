@@ -102,40 +102,38 @@ the verdict is then SIGNOFF OPEN.
 
 The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 389 µm) and every other block a
 schematic with estimated wire loads. signoff/adc.toml simulates the extracted int1 (C only), and
-signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI is `.ci/run` in a clean clone of commit
-8acffdf with an empty HOME: SIGNOFF OPEN for adc, SIGNOFF PASS for int1, 4683 s of wall time. Run E is
-`signoff sim signoff/adc.toml BENCH --corner C` on the schematic int1, before its layout key went in.
-Run F is the same command on the extracted int1 after its input switches took 156 fF boot caps. Run G is
-the same command for the benches model, convert, logic and flow that the real-number model and the
-logic's flow brought, with the model fed by its block benches on the extracted int1.
-Every figure below is the worst over the corners of its row unless the row says otherwise.
+signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI2 is `.ci/run` in a clean clone of
+commit d20cdc9 with an empty HOME: SIGNOFF PASS for int1, and for adc every row met or pending except two
+misses of that commit, mended after it (the offset row, met, was still listed as pending, and the planted
+fault of the model stopped on a gain check where it should have failed the INL row). It took 6659 s.
+Run G is `signoff sim signoff/adc.toml BENCH --corner C` for the benches that the model and the logic's
+flow brought. Every figure below is the worst over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
-| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI |
-| power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI |
-| pin_short (project) | ≤ 1 µA | 0.099 µA | all | extracted, CI |
-| settling | ≤ 0.02 % | 0.0104 % (0.0069 % in CI with the 75 fF caps, 0.0123 % on the schematic, E) | slow | extracted, F |
-| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, CI |
-| boot_stress (project) | ≤ 1.32 V | 1.087 V, boost 0.88 V; 99 in CI with the 75 fF caps, whose boost was 0.65 V | fast | extracted, F |
-| boot_devices (project) | ≤ 1.32 V | 1.348 V (open); 1.329 V on the schematic, E | fast | extracted, F |
-| noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow | CI |
-| offset | ±6 mV, mean ± 3σ of 10 samples | −2.54 mV to 5.12 mV (CI2); 8.41 mV before the 156 fF boot caps (CI) | typical | extracted, CI2 |
-| pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.43 µA, 5.4 nA | fast | extracted, CI |
-| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0020 %, 3.42 mV | all | extracted, CI |
-| bias_start | ≤ 1 % | 0.032 % | all | CI |
-| ota1_pm, ota1_cm_pm, ota1_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.0° (open), 105.5°, 46.7° | all | extracted, CI |
-| ota2_pm, ota2_cm_pm, ota2_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.8° (open), 123.6°, 47.3° | all | extracted, CI |
-| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | CI |
-| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | CI |
-| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI |
-| logic_sequence (project) | 0 failures | 0 | typical | CI |
-| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.97 mV to 43.06 mV | all | extracted, CI |
-| sndr | ≥ 74 dB | 71.5 dB (open); 73.4 dB at typical, 74.4 dB at slow | fast | model, G |
-| inl | ≤ 1 LSB | 0.75 LSB | fast | model, G |
-| agree | ≤ 1 code | 0 codes at the five inputs at typical, 1 code at 0.45 V at slow and fast | typical, slow, fast | model and extracted, G |
-| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 | typical | model with ideal parameters, G |
-| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, G |
+| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI2 |
+| agree | ≤ 1 code | 1 code (0 at every typical input) | all | model and extracted, CI2 |
+| sndr | ≥ 74 dB | 71.5 dB (open); 73.4 dB at typical, 74.4 dB at slow | fast | model, CI2 |
+| inl | ≤ 1 LSB | 0.75 LSB | fast | model, CI2 |
+| power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI2 |
+| pin_short (project) | ≤ 1 µA | 0.112 µA | all | extracted, CI2 |
+| settling | ≤ 0.02 % | 0.0104 % | slow | extracted, CI2 |
+| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, CI2 |
+| boot_stress (project) | ≤ 1.32 V | 1.087 V | fast | extracted, CI2 |
+| boot_devices (project) | ≤ 1.32 V | 1.348 V (open) | fast | extracted, CI2 |
+| noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow, 105 °C | CI2 |
+| offset | ±6 mV, mean ± 3σ of 10 samples | −2.54 mV to 5.12 mV | typical | extracted, CI2 |
+| pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.43 µA, 5.4 nA | fast | extracted, CI2 |
+| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0021 %, 3.42 mV | all | extracted, CI2 |
+| bias_start | ≤ 1 % | 0.032 % | all | CI2 |
+| ota1_pm, ota1_cm_pm, ota1_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.0° (open), 105.5°, 46.6° | all | extracted, CI2 |
+| ota2_pm, ota2_cm_pm, ota2_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.8° (open), 123.6°, 47.3° | all | extracted, CI2 |
+| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | CI2 |
+| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | CI2 |
+| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI2 |
+| logic_sequence, logic_bench, logic_reset | 0 failures, 0, 0 unknown bits | 0, 0, 0 | typical | RTL, model with ideal parameters, CI2 |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, CI2 |
+| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.99 mV to 43.03 mV | all | extracted, CI2 |
 
 int1 passes DRC on one thread with the kit's deck and LVS (121 devices, 31 ports), and its planted fault
 (a Cin unit moved onto the Cu bottom) is caught by LVS. Antenna and density rules were not run. The
@@ -158,5 +156,11 @@ core was measured then. With the extracted int1 and the 156 fF input boot caps, 
 typical 0.45 V took 23.3 min with at most three other simulations running in its first ten minutes and
 none after (run F). Every figure is far over the target of 8 minutes on one core. The convert deck keeps
 raised charge, current and gmin floors, with their reason in the deck, and places step breakpoints
-around each phase launch in place of a step cap (doc/failures/convert-timestep.md). Run CI took
-4683 s, over the 60 min aimed for, because its 15 conversions now carry the extracted int1.
+around each phase launch in place of a step cap (doc/failures/convert-timestep.md).
+
+The convert bench now also runs two block benches of the model (about 2.5 min) after each conversion.
+Run CI2 took 6659 s (111 min), far over the 60 min aimed for and close to the 120 min at which a run
+fails: its 15 conversions and three more at vin = 0 for the row pin_short took about 38 min a round
+with the other benches sharing the cores, and the planted fault of the model reran the model bench at
+every corner. pin_short now takes the conversions of convert_corners, which removes those three, but
+no whole CI run has measured the time since.

@@ -20,9 +20,8 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 
 | Run | Command |
 |---|---|
-| CI | `.ci/run` in a clean clone of commit 8acffdf with an empty HOME, the last whole CI run with every transistor row |
-| F | `signoff sim signoff/adc.toml BENCH --corner C` on the extracted int1 with its 156 fF input boot caps |
-| G | `signoff sim signoff/adc.toml model --corner C` and `... convert --corner typical --at vin=0.45`, the model fed by its block benches on the extracted int1 |
+| CI2 | `.ci/run` in a clean clone of commit d20cdc9 with an empty HOME |
+| G | `signoff sim signoff/adc.toml model --corner C` and `... wake --corner typical`, the model fed by its block benches on the extracted int1; CI2 gives the same SNDR and INL |
 
 ## 2. Pins
 
@@ -83,18 +82,18 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | Gain error, 64 periods | | 0.33 % | 0.34 % | 0.52 % | model, G |
 | Offset, nominal devices | | 0.77 mV | 0.68 mV | 0.83 mV | model, G |
 | Input-referred noise, 64 periods | | 45.1 µV | 39.9 µV | 50.6 µV | schematic .noise and kT/C, G |
-| Input-referred noise, slow 105 °C | ≤ 60 µV | | 50.7 µV | | schematic .noise and kT/C, CI |
+| Input-referred noise, slow 105 °C | ≤ 60 µV | | 50.7 µV | | schematic .noise and kT/C, CI2 |
 | 16-period resolution, rms | | 0.30 codes, 9.20 bits | 0.29 codes, 9.21 bits | 0.30 codes, 9.20 bits | model, G |
 | Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −2.54 mV to 5.12 mV | | | extracted, CI2 |
-| 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI |
-| Model against transistors, 16-period code | ≤ 1 code | 0 codes (five inputs) | 1 code (0.45 V) | 1 code (0.45 V) | model and extracted, G |
-| Active power | ≤ 1.0 mW | 0.459 mW | | | extracted, CI |
-| Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.43 µA | extracted, F |
-| Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.0020 % worst | | | extracted, CI |
-| Wake-up, OTA output CM error at 2 µs | ≤ 5 mV | 3.42 mV worst | | | extracted, CI |
-| First-integrator settling in 50 ns | ≤ 0.02 % | | 0.0104 % | | extracted, F |
-| ota1 phase margin in φ2 | ≥ 60° | **54.1°** | 63.4° | **46.0°** | extracted, CI |
-| ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI |
+| 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI2 |
+| Model against transistors, 16-period code | ≤ 1 code | 0 codes | 1 code | 1 code | model and extracted, CI2 |
+| Active power | ≤ 1.0 mW | 0.459 mW | | | extracted, CI2 |
+| Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.43 µA | extracted, CI2 |
+| Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.0021 % worst | | | extracted, CI2 |
+| Wake-up, OTA output CM error at 2 µs | ≤ 5 mV | 3.42 mV worst | | | extracted, CI2 |
+| First-integrator settling in 50 ns | ≤ 0.02 % | | 0.0104 % | | extracted, CI2 |
+| ota1 phase margin in φ2 | ≥ 60° | **54.1°** | 63.4° | **46.0°** | extracted, CI2 |
+| ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI2 |
 
 The model's SNDR holds the quantization of the loop, ota1's finite and level-dependent gain, the
 settling of both paths and the seeded noise of the noise bench. ota1's gain of 687 V/V (57 dB) at

@@ -26,9 +26,15 @@ def case(name):
 SLOW = case("flow_timing_slow.rpt")
 FAST = case("flow_timing_fast.rpt")
 SDC = case("flow_final.sdc")
-CLEAN_LOG = case("flow_route_clean.log")
+# the router's counts as its log prints them, a clean route after a last
+# iteration with three, and one stopped after two iterations with 60
+CLEAN_LOG = ("[INFO DRT-0199]   Number of violations = 3.\n"
+             "    Completing 100% with 0 violations.\n"
+             "[INFO DRT-0199]   Number of violations = 0.\n")
 EARLY_DRC = case("flow_drc_early.rpt")
-EARLY_LOG = case("flow_route_early.log")
+EARLY_LOG = ("    Completing 90% with 149 violations.\n"
+             "    Completing 100% with 60 violations.\n"
+             "[INFO DRT-0199]   Number of violations = 60.\n")
 
 # ---- Timing -----------------------------------------------------------------
 

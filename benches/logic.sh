@@ -15,7 +15,7 @@ die() {
 for tool in verilator iverilog vvp timeout; do
   command -v "$tool" >/dev/null || die "missing tool $tool"
 done
-for file in rtl/adc_logic.sv model/tmadc_model.sv tests/cases/model_ideal.params \
+for file in rtl/adc_logic.sv model/model_text.sv model/tmadc_model.sv tests/cases/model_ideal.params \
             tests/logic/logic_tb.sv tests/logic/reset_tb.sv; do
   [ -f "$file" ] || die "missing $file, run from the project root"
 done
@@ -33,7 +33,7 @@ figure() {
 # file needs no change here.
 verilator --binary --timing -j 2 -Wno-fatal --top-module logic_tb \
     -Mdir "$work/logic_obj" -o logic_tb +libext+.sv -y model -y rtl \
-    tests/logic/logic_tb.sv >"$work/logic_build.log" 2>&1 \
+    model/model_text.sv tests/logic/logic_tb.sv >"$work/logic_build.log" 2>&1 \
   || { tail -n 30 "$work/logic_build.log" >&2; die "Verilator build failed"; }
 
 timeout 600 "$work/logic_obj/logic_tb" +params=tests/cases/model_ideal.params +seed=1 +noise=0 \

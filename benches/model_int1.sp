@@ -97,6 +97,9 @@ xgrst  rst   rst_b  rst_s  vdda  gate
 * ------------------------------------------------------------------------
 * device under test
 * ------------------------------------------------------------------------
+* x1 carries no C21. int2 samples x1 in phi1 only, when the summing node
+* floats and CI1 holds x1's charge, so C21 does not load the transfers
+* measured here.
 xdut   vdda 0 vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b
 + tops tops_b bots bots_b topi topi_b boti boti_b dacp dacp_b dacn dacn_b
 + dacs dacs_b rst rst_b int1

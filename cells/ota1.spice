@@ -2,6 +2,9 @@
 * ota1.spice  first-integrator two-stage Miller OTA
 * ------------------------------------------------------------------------
 .subckt ota1 inp inn outp outn cmc ib vdda vssa pd
+* The gain is 687 V/V at typical, 25 V/V a stage, short of the plan's 70 dB:
+* the first-stage loads and m5 sit at Vds near 0.35 V, where their Early
+* voltage is about 2.4 V (benches/model_ota.sp, doc/failures/model-sndr.md).
 
 * bias diode, 10 uA sunk by the bias block
 * 8u/1u keeps its overdrive low, so the tail copy keeps headroom at 1.08 V

@@ -12,7 +12,7 @@ verilator --binary --timing -O3 -j 1 \
   -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
   --top-module model_tb -Mdir "$out/obj" -o model_tb \
   -CFLAGS -O2 \
-  "$root/rtl/adc_logic.sv" \
+  "$root/rtl/adc_logic.sv" "$root/model/model_text.sv" \
   "$root/model/int1.sv" "$root/model/int2.sv" "$root/model/flash.sv" \
   "$root/model/tmadc_model.sv" "$root/model/model_tb.sv"
 cp "$out/obj/model_tb" "$out/model_tb.new"

@@ -4,6 +4,7 @@
 `timescale 1ns / 1ps
 
 module model_tb;
+  import model_text::*;
 
   localparam real HALF_CYCLE_NS = 62.5;
   localparam real PI            = 3.141592653589793;
@@ -27,42 +28,6 @@ module model_tb;
   real   levels[$];
   real   amplitude, frequency, offset;
   int    conversions;
-
-  function automatic bit is_number(input string text);
-    int i = 0;
-    int digits = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-    end
-    if (digits == 0) return 1'b0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      digits = 0;
-      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-      if (digits == 0) return 1'b0;
-    end
-    return i == text.len();
-  endfunction
-
-  // n-th field of a line, split at spaces and control characters, empty past the last
-  function automatic string field(input string line, input int n);
-    string word = "";
-    int    count = 0;
-    for (int k = 0; k <= line.len(); k++)
-      if (k == line.len() || line[k] <= 8'd32) begin
-        if (word != "") begin
-          if (count == n) return word;
-          count++;
-        end
-        word = "";
-      end else
-        word = {word, line.substr(k, k)};
-    return "";
-  endfunction
 
   // Every non-blank line holds one or two fields. The first line names the
   // kind, a dc file then lists one level a line, and a sine file gives

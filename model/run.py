@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "adc_logic.sv"] + [
     ROOT / "model" / name
-    for name in ("int1.sv", "int2.sv", "flash.sv", "tmadc_model.sv", "model_tb.sv")
+    for name in ("model_text.sv", "int1.sv", "int2.sv", "flash.sv", "tmadc_model.sv", "model_tb.sv")
 ]
 BUILD_SCRIPT = ROOT / "model" / "build.sh"
 DEFAULT_BUILD = ROOT / "build" / "model"

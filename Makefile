@@ -4,6 +4,7 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/adc.toml
 VIN      ?= 0.2
+VICM     ?= 0.55
 CORNER   ?= typical
 BUILD    := build
 
@@ -35,7 +36,7 @@ test: rtl setup
 
 # one 16-period conversion of a DC input on transistors
 convert: rtl setup
-	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN)
+	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --at vicm=$(VICM)
 
 signoff: rtl setup
 	$(SIGNOFF) run $(CONFIG)

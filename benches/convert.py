@@ -27,8 +27,9 @@ def main():
     try:
         env = spicedeck.environment()
         vin = float(os.environ.get("SIGNOFF_VIN", "0"))
+        vicm = float(os.environ.get("SIGNOFF_VICM", "0.55"))
         deck = spicedeck.compose(model_blocks.read(os.path.join(HERE, "convert.sp")), env,
-                                 params={"vin": repr(vin)}, stdcells=True)
+                                 params={"vin": repr(vin), "vicm": repr(vicm)}, stdcells=True)
         log = spicedeck.run(deck, env, "convert", timeout=3300)
         found = spicedeck.figures(log, FIGURES, "convert.sp")
         if found["code"] != int(found["code"]) or not 0 <= found["code"] < 2 ** 14:

@@ -5,7 +5,7 @@
 """ngspice has no periodic noise analysis, so this is an estimate.
 
 The OTA noise comes from .noise of ota1 closed in its transfer-phase
-network, taken on the cap tops from 10 Hz. Each transfer moves the top
+network, taken on the cap tops from 3.7 Hz. Each transfer moves the top
 voltage at the end of phase 2 onto CI1 through Cin + Cu, and the
 conversion weighs the transfers of period m by N - 1 - m over the gain
 G = N(N - 1)/2 (the noise weighting of a second-order incremental
@@ -31,7 +31,8 @@ CAP_EDGE_NOMINAL = 40e-18    # cap_cmim, F per um of edge
 PERIODS = 64
 SUB_PERIODS = 8
 SUB_PERIOD = 125e-9
-F_LOW = 10.0
+# flicker from the reciprocal of the SNDR record, 4096 conversions of 65.25 us
+F_LOW = 3.7
 F_HIGH = 10e9
 F_WHITE = 10e6
 

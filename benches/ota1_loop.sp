@@ -262,6 +262,13 @@ xswcn  lev   vdda  scn   0  sg13_lv_nmos w=0.5u l=0.13u
 .option rshunt=1e12
 .nodeset v(x1p)=0.35 v(x1n)=0.35 v(xint1.sump)=0.35 v(xint1.sumn)=0.35
 .nodeset v(x2p)=0.35 v(x2n)=0.35 v(xint2.sump)=0.35 v(xint2.sumn)=0.35
+* bias levels as the first iterate of each operating point
+* Without them the op at slow failed one Newton solve, and every retry
+* then evaluated the OSDI devices at a NaN iterate. KLU instead converged
+* onto a dead bias (vbc near 0 V) in reset. With these the ops of every
+* configuration converge at the three corners to the levels they hold in
+* the transient.
+.nodeset v(ib1)={vdd-0.53} v(vbc)={vdd-0.53} v(xbias.vbp)={vdd-0.58} v(xbias.vbn)=0.4
 
 .control
 save x1p x1n xint1.sump xint1.sumn xint1.cmc xint1.bp xint1.bn xint2.bp xint2.bn

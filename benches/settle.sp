@@ -22,11 +22,15 @@ xbias  vdda  0     pd    ib1   ib2   vbc   bias
 xmib2  ib2   ib2   vdda  vdda  sg13_lv_pmos w=4u l=1u
 
 * ------------------------------------------------------------------------
-* input, 0.5 V differential at 0.55 V CM, each side through 1 kOhm
+* inputs, 0.5 V differential, each side through 1 kOhm
 * ------------------------------------------------------------------------
-.param vinp_dc=0.8 vinn_dc=0.3
-vinp   vinp_src 0  {vinp_dc}
-vinn   vinn_src 0  {vinn_dc}
+* Six cases, each a release from reset into three transfers: common mode
+* 0.55 V, 0.25 V and 0.8 V, each with both signs. Each level changes in
+* the reset between two cases.
+vinp   vinp_src 0  pwl(0 0.8 3.0u 0.8 3.001u 0.3 4.25u 0.3 4.251u 0.5 5.5u 0.5 5.501u 0
++ 6.75u 0 6.751u 1.05 8.0u 1.05 8.001u 0.55)
+vinn   vinn_src 0  pwl(0 0.3 3.0u 0.3 3.001u 0.8 4.25u 0.8 4.251u 0 5.5u 0 5.501u 0.5
++ 6.75u 0.5 6.751u 0.55 8.0u 0.55 8.001u 1.05)
 rinp   vinp_src vinp 1k
 rinn   vinn_src vinn 1k
 
@@ -38,14 +42,19 @@ vph1d  ph1d  0  pulse(0 1 3.5n 1n 1n 56.5n 125n)
 vph2   ph2   0  pulse(0 1 64.5n 1n 1n 56.5n 125n)
 vph2d  ph2d  0  pulse(0 1 66n  1n 1n 56.5n 125n)
 
-* Reset until 2 us, then three sub-periods, each with the input and a
-* DAC1 injection of the same sign (x1 rises). The third transfer phase is
-* held from 2.37 us, where phi2 is high, so its final value is settled.
-* Power-down follows at 2.9 us with every phase low.
-.param trel=1995n thold=2370n tpd=2.9u
+* Reset until 1.995 us, then a case every 1.25 us: three sub-periods, each
+* with the input and a DAC1 injection of the same sign, so the step is the
+* gross step. The third transfer phase is held from 375 ns after the
+* release, where phi2 is high, so its final value is settled at 855 ns,
+* and reset follows from 875 ns. Power-down follows the last case with
+* every phase low.
+.param trel=1995n tcase=1250n tpd=9.4u
+.func run(k) {u(time-trel-k*tcase)-u(time-trel-k*tcase-875n)}
+.func held(k) {u(time-trel-k*tcase-375n)-u(time-trel-k*tcase-875n)}
 bpdst  pdst  0  v='u(time-tpd)'
-bidle  idle  0  v='max(1-u(time-trel),v(pdst))'
-bhold  hold  0  v='u(time-thold)'
+bidle  idle  0  v='max(1-run(0)-run(1)-run(2)-run(3)-run(4)-run(5),v(pdst))'
+bhold  hold  0  v='held(0)+held(1)+held(2)+held(3)+held(4)+held(5)'
+bpos   pos   0  v='run(0)+run(2)+run(4)'
 bp1    p1s   0  v='{vdd}*v(ph1)*(1-v(hold))*(1-v(pdst))'
 bp1d   p1ds  0  v='{vdd}*v(ph1d)*(1-v(hold))*(1-v(pdst))'
 bp2    p2s   0  v='{vdd}*max(v(ph2),v(hold))*(1-v(pdst))'
@@ -63,8 +72,8 @@ btops  tops_s  0  v='max(v(p1s),{vdd}*v(idle))'
 bbots  bots_s  0  v='v(p1ds)*(1-v(idle))'
 btopi  topi_s  0  v='v(p2s)*(1-v(idle))'
 bboti  boti_s  0  v='v(p2ds)*(1-v(idle))'
-bdacn  dacn_s  0  v='v(p1ds)*(1-v(idle))'
-bdacp  dacp_s  0  v=0
+bdacn  dacn_s  0  v='v(p1ds)*(1-v(idle))*v(pos)'
+bdacp  dacp_s  0  v='v(p1ds)*(1-v(idle))*(1-v(pos))'
 bdacs  dacs_s  0  v='max(v(p2ds),{vdd}*v(idle))'
 brst   rst_s   0  v='{vdd}*v(idle)'
 
@@ -121,39 +130,80 @@ vkick  kick  0  pwl( 0 0 590n 0.00 590.5n 0.04 715n 0.04 715.5n 0.08 840n 0.08 8
 + 2965.5n 0.80 3090n 0.80 3090.5n 0.84 3215n 0.84 3215.5n 0.88 3340n 0.88 3340.5n 0.92)
 
 .control
-save x1p x1n topi vcm vdda vdd#branch vref#branch swr vinp_src vinn_src
-tran 0.1n 3.5u uic
+save x1p x1n topi vcm vdda vdd#branch vref#branch swr vinp_src vinn_src v(xdut.bp) v(xdut.bn)
+tran 0.1n 9.9u uic
+
+* transfer settling, each case
+* The transfer phase starts when topi crosses mid-supply in the third
+* sub-period. The start value is taken 5 ns earlier, before the summing-node
+* kick reaches x1, and the error is the largest from 50 ns to the end of the
+* phase (56.5 ns) against the held final value, over the step.
 let xd = v(x1p)-v(x1n)
-
-* transfer phase starts when topi crosses mid-supply. The start value is
-* taken 5 ns earlier, before the summing-node kick reaches x1.
+let xcm = 0.5*(v(x1p)+v(x1n))-v(vcm)
+let vind = v(vinp_src)-v(vinn_src)
+let bd = v(xdut.bp)-v(xdut.bn)
 let vhalf = 0.5*vecmax(v(vdda))
-meas tran t0 when v(topi)=vhalf rise=1 td=2.25u
-let tpre = t0 - 5n
-meas tran x1start find xd at=tpre
-let t50 = t0 + 50n
-meas tran x1at50 find xd at=t50
-meas tran x1final find xd at=2.85u
-
-* error against the held final value
-let err_pct = 100*abs(x1at50-x1final)/abs(x1final-x1start)
-let step_mv = 1000*(x1final-x1start)
+let err_pct = 0
+let cm_mv = 0
+let tau_short = 0
+let k = 0
+let sign_k = 1
+foreach case cm055 cm055 cm025 cm025 cm080 cm080
+  let trel_k = 1995n + k*1250n
+  let tsearch = trel_k + 255n
+  meas tran t0 when v(topi)=vhalf rise=1 td=$&tsearch
+  let tpre = t0 - 5n
+  let t50 = t0 + 50n
+  let tend = t0 + 56.5n
+  let tfin = trel_k + 855n
+  let tin = trel_k + 300n
+  meas tran x1start find xd at=$&tpre
+  meas tran x1final find xd at=$&tfin
+  meas tran vin_applied find vind at=$&tin
+  let errv = abs(xd - x1final)
+  meas tran errmax max errv from=$&t50 to=$&tend
+  let step_mv = 1000*(x1final-x1start)
+  let err_k = 100*errmax/abs(x1final-x1start)
 
 * designed step, input and DAC1 charge over CI1 (0.65 pC over 15 pF,
-* 43.3 mV, at the default inputs); an integrator that moves 10 % off it
-* fails the row whatever its own settling
-let vind = v(vinp_src) - v(vinn_src)
-meas tran vin_applied find vind at=1u
-let step_design_mv = 1000*(0.5*vin_applied + 0.8*0.5)/15
-if abs(step_mv - step_design_mv) gt 0.1*abs(step_design_mv)
-  let err_pct = 100
+* 43.3 mV, at 0.5 V); an integrator that moves 10 % off it fails the row
+* whatever its own settling
+  let step_design_mv = 1000*(0.5*vin_applied + sign_k*0.8*0.5)/15
+  if abs(step_mv - step_design_mv) gt 0.1*abs(step_design_mv)
+    let err_k = 100
+  end
+
+* both signs of one common mode, positive first
+  if sign_k gt 0
+    echo "step_up_mv_$case = $&step_mv"
+    let err_cm = err_k
+  else
+    echo "step_down_mv_$case = $&step_mv"
+    let err_cm = max(err_cm, err_k)
+    echo "err_pct_$case = $&err_cm"
+  end
+  let err_pct = max(err_pct, err_k)
+
+* bottom short, time constant of the bottom-plate difference between 3 ns
+* and 8 ns into the phase; a difference that does not decay leaves 1000 ns
+  let tb1 = t0 + 3n
+  let tb2 = t0 + 8n
+  meas tran bd1 find bd at=$&tb1
+  meas tran bd2 find bd at=$&tb2
+  let tau_k = 1000
+  if abs(bd2) lt abs(bd1) and bd1*bd2 gt 0
+    let tau_k = 1e9*5e-9/ln(bd1/bd2)
+  end
+  let tau_short = max(tau_short, tau_k)
+
+  meas tran x1cm find xcm at=$&tfin
+  let cm_mv = max(cm_mv, abs(1000*x1cm))
+  let k = k + 1
+  let sign_k = -sign_k
 end
-let xcm = 0.5*(v(x1p)+v(x1n))-v(vcm)
-meas tran x1cm find xcm at=2.85u
-let cm_mv = 1000*x1cm
-echo "step_mv = $&step_mv"
-echo "x1_cm_offset_mv = $&cm_mv"
 echo "err_pct = $&err_pct"
+echo "x1_cm_offset_mv = $&cm_mv"
+echo "short_tau_ns = $&tau_short"
 
 * input switch on-resistance, worst of each range
 * A fit that does not decay leaves 1000 kOhm, so the row fails.
@@ -183,8 +233,8 @@ echo "ron_input_kohm = $&ron_input_kohm"
 echo "ron_c21_kohm = $&ron_c21_kohm"
 
 * power-down current of int1 and the bias block, VDDA and VREF
-meas tran idd_pd avg i(vdd) from=3.3u to=3.5u
-meas tran iref_pd avg i(vref) from=3.3u to=3.5u
+meas tran idd_pd avg i(vdd) from=9.7u to=9.9u
+meas tran iref_pd avg i(vref) from=9.7u to=9.9u
 let pd_current_na = -1e9*(idd_pd+iref_pd)
 echo "pd_current_na = $&pd_current_na"
 .endc

@@ -51,13 +51,13 @@ xcinn5 tn    bn    cap_cmim w=8.11u l=8.11u
 
 * input switches and bottom short, bootstrapped
 * A transmission gate has a dead band near mid-rail at slow. The pins reach
-* 0 V to 1.05 V, where these stay under 0.81 kOhm at slow. The input
-* switches take a 156 fF boot cap against the wiring of the drawn gate net.
-* The bottom short keeps 75 fF, because its cap takes its charge from bp
-* and bn as it closes.
+* 0 V to 1.05 V, where these stay under 0.81 kOhm at slow.
+* 156 fF boot caps against the drawn gate and top nets (about 40 fF of
+* wiring on 20 fF of devices). With 75 fF the bottom short did not close
+* at slow with both plates near 0.8 V.
 xbotsp vinp  bp    bots  bots_b  vdda  vssa  bootsw cb=10.15u
 xbotsn vinn  bn    bots  bots_b  vdda  vssa  bootsw cb=10.15u
-xboti  bp    bn    boti  boti_b  vdda  vssa  bootsw
+xboti  bp    bn    boti  boti_b  vdda  vssa  bootsw cb=10.15u
 
 * ------------------------------------------------------------------------
 * DAC1, 8 x 100 fF a side

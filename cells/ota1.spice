@@ -2,54 +2,62 @@
 * ota1.spice  first-integrator two-stage Miller OTA
 * ------------------------------------------------------------------------
 .subckt ota1 inp inn outp outn cmc ib vdda vssa pd
-* The gain is 687 V/V at typical, 25 V/V a stage, short of the plan's 70 dB:
-* the first-stage loads and m5 sit at Vds near 0.35 V, where their Early
-* voltage is about 2.4 V (benches/model_ota.sp, doc/failures/model-sndr.md).
 
-* bias diode, 10 uA sunk by the bias block
-* 8u/1u keeps its overdrive low, so the tail copy keeps headroom at 1.08 V
-xmib   ib    ib    vdda  vdda  sg13_lv_pmos w=8u   l=1u  ng=2
+* bias diode, sunk by the bias block
+* l=2u as the tail, so the 10:1 copy holds at the tail's 0.23 V at slow
+xmib   ib    ib    vdda  vdda  sg13_lv_pmos w=24u  l=2u  ng=3
 
-* tail, 8 x ib
-xmt    tail  ib    vdda  vdda  sg13_lv_pmos w=64u  l=1u  ng=16
+* tail, 10 x ib
+* wide, so it saturates at 0.12 V and keeps 0.1 V of margin at slow
+xmt    tail  ib    vdda  vdda  sg13_lv_pmos w=240u l=2u  ng=30
 
 * input pair
-* 60u/1u: 60 um2 for offset, short L for gm per gate area (beta 0.88)
-xm1p   d1p   inp   tail  vdda  sg13_lv_pmos w=60u  l=1u  ng=12
-xm1n   d1n   inn   tail  vdda  sg13_lv_pmos w=60u  l=1u  ng=12
+* 160u/1u sits in weak inversion (gm/I near 24 at slow), so the loads and
+* the flicker refer small, and 160 um2 gives 0.17 mV of offset a side
+xm1p   d1p   inp   tail  vdda  sg13_lv_pmos w=160u l=1u  ng=32
+xm1n   d1n   inn   tail  vdda  sg13_lv_pmos w=160u l=1u  ng=32
 
-* first-stage loads
-* Each side is two halves, one gated by its own drain and one by the other
-* side. Differential current cancels, so the load is a current source for
-* the signal and a diode for the common mode, which sets the d1 level.
-* 15u/2u each, 60 um2 a side, with d1 near 0.35 V
-xm3a   d1p   d1p   vssa  vssa  sg13_lv_nmos w=15u  l=2u  ng=3
-xm3b   d1p   d1n   vssa  vssa  sg13_lv_nmos w=15u  l=2u  ng=3
-xm4a   d1n   d1n   vssa  vssa  sg13_lv_nmos w=15u  l=2u  ng=3
-xm4b   d1n   d1p   vssa  vssa  sg13_lv_nmos w=15u  l=2u  ng=3
+* first-stage loads, fixed part, 3 x ib a side
+* Current sources with their gates off d1, so d1 carries only m5. l=3u
+* and 200 um2 keep their offset and flicker share under the pair's.
+xmlb   vlf   ib    vdda  vdda  sg13_lv_pmos w=8u   l=2u  ng=1
+xmlfd  vlf   vlf   vssa  vssa  sg13_lv_nmos w=7.5u l=3u  ng=1
+xmlfp  d1p   vlf   vssa  vssa  sg13_lv_nmos w=67.5u l=3u ng=9
+xmlfn  d1n   vlf   vssa  vssa  sg13_lv_nmos w=67.5u l=3u ng=9
+
+* first-stage loads, common-mode part, 1.8 x ib a side at cmc = vbc
+* 3.6 copies of the 2u/1u vbc diode feed a mirror of twice their current.
+* With the fixed part the loads take 4.8 of the 5 x ib of each pair half,
+* so the CMFB holds cmc a little under vbc and the output common mode under
+* VCM. Settling at slow degrades as that common mode rises, and the wake
+* bench needs it within 30 mV of VCM at fast, so the share is a compromise
+* of the two (doc/failures/ota1-settling.md).
+xmcc   vlc   cmc   vdda  vdda  sg13_lv_pmos w=7.2u l=1u  ng=4
+xmlcd  vlc   vlc   vssa  vssa  sg13_lv_nmos w=22.5u l=3u ng=3
+xmlcp  d1p   vlc   vssa  vssa  sg13_lv_nmos w=45u  l=3u  ng=6
+xmlcn  d1n   vlc   vssa  vssa  sg13_lv_nmos w=45u  l=3u  ng=6
 
 * second stage
-* 100 uA a side, 2.5 x a side of the loads at the same L, so the ratio and
-* the output common mode hold over the corners
-xm5p   outp  d1p   vssa  vssa  sg13_lv_nmos w=68u  l=2u   ng=10
-xm5n   outn  d1n   vssa  vssa  sg13_lv_nmos w=68u  l=2u   ng=10
+* short l=0.55u keeps the gate on d1 near 0.12 pF for 1.2 to 2.2 mS
+xm5p   outp  d1p   vssa  vssa  sg13_lv_nmos w=44u  l=0.55u ng=8
+xm5n   outn  d1n   vssa  vssa  sg13_lv_nmos w=44u  l=0.55u ng=8
 
 * output loads, driven by the CMFB
-* 40 copies of the 2u/1u vbc diode, 2.5 uA each when cmc sits at vbc
+* 40 copies of the 2u/1u vbc diode, 10 x ib a side when cmc sits at vbc
 xm6p   outp  cmc   vdda  vdda  sg13_lv_pmos w=80u  l=1u  ng=40
 xm6n   outn  cmc   vdda  vdda  sg13_lv_pmos w=80u  l=1u  ng=40
 
 * Miller compensation
-* rz above 1/gm5 puts the zero in the left half plane. A longer rz adds
-* phase margin at fast but leaves a slow settling tail at slow, so 8u is a
-* compromise between the two.
-xccp   zp    outp  cap_cmim w=31.6u l=31.6u
-xccn   zn    outn  cap_cmim w=31.6u l=31.6u
-xrzp   d1p   zp    vssa  rppd w=1u l=8u
-xrzn   d1n   zn    vssa  rppd w=1u l=8u
+* 1.7 pF puts the phi2 crossover near 48 MHz at slow with 30 uA of slew
+* current a side. rz of 1.6 kOhm places the zero on the output pole, and
+* the small d1 keeps the rz pole near 400 MHz.
+xccp   zp    outp  cap_cmim w=34u l=34u
+xccn   zn    outn  cap_cmim w=34u l=34u
+xrzp   d1p   zp    vssa  rppd w=1u l=6u
+xrzn   d1n   zn    vssa  rppd w=1u l=6u
 
 * power-down
-* d1 is held low as well, because its loads alone leave it floating when cold
+* d1 is held low, because its loads alone leave it floating when cold
 xmpdn  pdb   pd    vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xmpdp  pdb   pd    vdda  vdda  sg13_lv_pmos w=1u   l=0.13u
 xmoff  ib    pdb   vdda  vdda  sg13_lv_pmos w=2u   l=0.13u
@@ -59,17 +67,19 @@ xmcdp  d1p   pd    vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xmcdn  d1n   pd    vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 
 * wire loads
-xcw_inp   inp   vssa  cparasitic c=4f
-xcw_inn   inn   vssa  cparasitic c=4f
-xcw_outp  outp  vssa  cparasitic c=8f
-xcw_outn  outn  vssa  cparasitic c=8f
-xcw_cmc   cmc   vssa  cparasitic c=6f
-xcw_ib    ib    vssa  cparasitic c=3f
-xcw_tail  tail  vssa  cparasitic c=5f
-xcw_d1p   d1p   vssa  cparasitic c=4f
-xcw_d1n   d1n   vssa  cparasitic c=4f
+xcw_inp   inp   vssa  cparasitic c=8f
+xcw_inn   inn   vssa  cparasitic c=8f
+xcw_outp  outp  vssa  cparasitic c=10f
+xcw_outn  outn  vssa  cparasitic c=10f
+xcw_cmc   cmc   vssa  cparasitic c=5f
+xcw_ib    ib    vssa  cparasitic c=8f
+xcw_tail  tail  vssa  cparasitic c=10f
+xcw_d1p   d1p   vssa  cparasitic c=8f
+xcw_d1n   d1n   vssa  cparasitic c=8f
+xcw_vlf   vlf   vssa  cparasitic c=5f
+xcw_vlc   vlc   vssa  cparasitic c=5f
 xcw_zp    zp    vssa  cparasitic c=2f
 xcw_zn    zn    vssa  cparasitic c=2f
-xcw_pd    pd    vssa  cparasitic c=2f
+xcw_pd    pd    vssa  cparasitic c=3f
 xcw_pdb   pdb   vssa  cparasitic c=2f
 .ends ota1

@@ -271,3 +271,43 @@ circuits and found R23 to R27. Each finding is below with its fix and the run th
      - Idle holds the input switches and the bottom short open, so the boot caps stay charged and the
        pins draw nothing in power-down. The Cin bottoms float in power-down.
      - pd, wake and convert from power-down
+
+4. Review of the drawn first integrator
+---------------------------------------
+
+The drawn int1 and the figures of its benches were reviewed against the specification. The cases
+below changed the benches and the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R30
+     - settle read one instant 50 ns into φ2, on a zero crossing of ota1's ringing, at one common mode.
+     - serious
+     - settle takes the largest error from 50 ns to the end of φ2, both signs, at 0.25 V, 0.55 V and
+       0.8 V. ota1 was redesigned; the row stays open at 0.0233 %.
+     - settle at slow (rows settling, settling_cm025, settling_cm055, settling_cm080)
+   * - R34
+     - With 75 fF the drawn bottom short stayed open at slow with the plates near 0.8 V, so each
+       transfer lost input charge.
+     - serious
+     - The bottom short takes 156 fF, as the input switches, in the cell and the drawing.
+     - settle at slow (row settling_cm080), a conversion at slow with the common mode at 0.8 V
+   * - R4
+     - Ten mismatch samples passed the offset row on one draw, while 40 gave 7.4 mV against 6 mV.
+     - serious
+     - ota1's loads are current sources off d1 and its pair grew to 160/1 µm in weak inversion.
+     - offset_phi2 at typical, 40 samples (project row offset_phi2), offset
+   * - R32
+     - The noise figure integrated ota1's flicker from an unstated 10 Hz and did not say what it took
+       as ideal.
+     - serious
+     - Flicker is integrated from 3.7 Hz, the reciprocal of the SNDR record, and the datasheet states
+       the ideal parts of the estimate.
+     - noise at slow, 105 °C (row noise)

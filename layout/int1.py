@@ -274,7 +274,7 @@ SUMMING = {"sump", "sumn", "tp", "tn"}
 PAIRS = [("sump", "sumn"), ("tp", "tn"), ("bp", "bn"), ("dp", "dn"), ("x1p", "x1n"), ("dacp", "dacn"),
          ("dacp_b", "dacn_b"), ("o.d1p", "o.d1n"), ("o.zp", "o.zn"), ("c.rop", "c.ron"), ("c.rcp", "c.rcn")]
 QUIET = {"sump", "sumn", "tp", "tn", "cmc", "c.rop", "c.ron", "c.rcp", "c.rcn", "o.d1p", "o.d1n", "o.zp",
-         "o.zn", "o.tail", "ib1", "vbc", "vcm"}
+         "o.zn", "o.tail", "o.vlf", "o.vlc", "ib1", "vbc", "vcm"}
 NOISY = {"p1", "p1b", "p2", "p2b", "tops", "topi", "rst", "bots", "bots_b", "boti", "boti_b", "dacp", "dacp_b",
          "dacn", "dacn_b", "dacs", "bp", "bn", "dp", "dn", "vinp", "vinn", "pd", "c.pdb", "o.pdb"}
 STUBS = []      # (channel, net, x, y at the device)
@@ -533,44 +533,55 @@ def place_caps(spread, taken):
 # ---------------------------------------------------------------------------
 # Items: (kind, name, w, l, fingers, source, gate, drain, body). Nets inside
 # a block carry its prefix. Sizes follow cells/*.spice, and LVS holds them.
-MILLER, ZERO = 31.6, 8       # ota1 xccp side and xrzp length, um
-BOOT = {"bsp": 10.15, "bi": 7.02, "bsn": 10.15}     # boot cap side of each bootsw, um
+MILLER, ZERO = 34, 6         # ota1 xccp side and xrzp length, um
+BOOT = {"bsp": 10.15, "bi": 10.15, "bsn": 10.15}    # boot cap side of each bootsw, um
 
 
 def ota1():
-    """ota1 with inp on sumn and inn on sump; the input pair and loads are ABBA."""
+    """ota1 with inp on sumn and inn on sump; the input pair and both loads are ABBA."""
     pmos_top = [
         ("p", "m6p_a", 40, 1, 10, "vdda", "cmc", "x1p", "vdda"),
         ("p", "m6p_b", 40, 1, 10, "vdda", "cmc", "x1p", "vdda"),
-        ("p", "mib", 8, 1, 2, "vdda", "ib1", "ib1", "vdda"),
-        ("p", "mt", 64, 1, 16, "vdda", "ib1", "o.tail", "vdda"),
+        ("p", "mt_a", 120, 2, 12, "vdda", "ib1", "o.tail", "vdda"),
+        ("p", "mib", 24, 2, 3, "vdda", "ib1", "ib1", "vdda"),
+        ("p", "mlb", 8, 2, 1, "vdda", "ib1", "o.vlf", "vdda"),
+        ("p", "mcc", 7.2, 1, 4, "vdda", "cmc", "o.vlc", "vdda"),
         ("p", "moff", 2, 0.13, 1, "vdda", "o.pdb", "ib1", "vdda"),
         ("p", "mpdp", 1, 0.13, 1, "vdda", "pd", "o.pdb", "vdda"),
+        ("p", "mt_b", 120, 2, 12, "vdda", "ib1", "o.tail", "vdda"),
         ("p", "m6n_a", 40, 1, 10, "vdda", "cmc", "x1n", "vdda"),
         ("p", "m6n_b", 40, 1, 10, "vdda", "cmc", "x1n", "vdda"),
     ]
     pair = [
-        ("p", "m1p_a", 30, 1, 6, "o.tail", "sumn", "o.d1p", "vdda"),
-        ("p", "m1n_a", 30, 1, 6, "o.tail", "sump", "o.d1n", "vdda"),
-        ("p", "m1n_b", 30, 1, 6, "o.tail", "sump", "o.d1n", "vdda"),
-        ("p", "m1p_b", 30, 1, 6, "o.tail", "sumn", "o.d1p", "vdda"),
+        ("p", "m1p_a", 80, 1, 8, "o.tail", "sumn", "o.d1p", "vdda"),
+        ("p", "m1n_a", 80, 1, 8, "o.tail", "sump", "o.d1n", "vdda"),
+        ("p", "m1n_b", 80, 1, 8, "o.tail", "sump", "o.d1n", "vdda"),
+        ("p", "m1p_b", 80, 1, 8, "o.tail", "sumn", "o.d1p", "vdda"),
+    ]
+    loads = [
+        ("n", "mlfd", 7.5, 3, 1, "vssa", "o.vlf", "o.vlf", "vssa"),
+        ("n", "mlfp_a", 33.75, 3, 5, "vssa", "o.vlf", "o.d1p", "vssa"),
+        ("n", "mlfn_a", 33.75, 3, 5, "vssa", "o.vlf", "o.d1n", "vssa"),
+        ("n", "mlfn_b", 33.75, 3, 5, "vssa", "o.vlf", "o.d1n", "vssa"),
+        ("n", "mlfp_b", 33.75, 3, 5, "vssa", "o.vlf", "o.d1p", "vssa"),
+        ("n", "mlcd", 22.5, 3, 3, "vssa", "o.vlc", "o.vlc", "vssa"),
     ]
     nmos = [
         ("n", "mcdp", 0.5, 0.13, 1, "vssa", "pd", "o.d1p", "vssa"),
         ("n", "mclp", 1, 0.13, 1, "vssa", "pd", "x1p", "vssa"),
         ("res", "rzp", "o.d1p", "o.zp", ZERO),
-        ("n", "m5p", 68, 2, 10, "vssa", "o.d1p", "x1p", "vssa"),
-        ("n", "m3a", 15, 2, 3, "vssa", "o.d1p", "o.d1p", "vssa"),
-        ("n", "m4a", 15, 2, 3, "vssa", "o.d1n", "o.d1n", "vssa"),
+        ("n", "m5p", 44, 0.55, 8, "vssa", "o.d1p", "x1p", "vssa"),
+        ("n", "mlcp_a", 22.5, 3, 3, "vssa", "o.vlc", "o.d1p", "vssa"),
+        ("n", "mlcn_a", 22.5, 3, 3, "vssa", "o.vlc", "o.d1n", "vssa"),
         ("n", "mpdn", 0.5, 0.13, 1, "vssa", "pd", "o.pdb", "vssa"),
-        ("n", "m4b", 15, 2, 3, "vssa", "o.d1p", "o.d1n", "vssa"),
-        ("n", "m3b", 15, 2, 3, "vssa", "o.d1n", "o.d1p", "vssa"),
-        ("n", "m5n", 68, 2, 10, "vssa", "o.d1n", "x1n", "vssa"),
+        ("n", "mlcn_b", 22.5, 3, 3, "vssa", "o.vlc", "o.d1n", "vssa"),
+        ("n", "mlcp_b", 22.5, 3, 3, "vssa", "o.vlc", "o.d1p", "vssa"),
+        ("n", "m5n", 44, 0.55, 8, "vssa", "o.d1n", "x1n", "vssa"),
         ("res", "rzn", "o.d1n", "o.zn", ZERO),
         ("n", "mcln", 1, 0.13, 1, "vssa", "pd", "x1n", "vssa"),
         ("n", "mcdn", 0.5, 0.13, 1, "vssa", "pd", "o.d1n", "vssa"),
     ]
-    return pmos_top, pair, nmos
+    return pmos_top, pair, loads, nmos
 
 
 def cmfb():
@@ -660,7 +671,7 @@ def width(row):
 
 
 def floorplan():
-    pmos_top, pair, ota_nmos = ota1()
+    pmos_top, pair, ota_loads, ota_nmos = ota1()
     cmfb_p, cmfb_n, cmfb_pmos = cmfb()
     sw_p, sw_n = switches("p"), switches("n")
     boot = [bootsw("bsp", "vinp", "bp", "bots", "bots_b"), bootsw("bi", "bp", "bn", "boti", "boti_b"),
@@ -671,6 +682,7 @@ def floorplan():
         sw_p[1] + boot[0][1] + boot[1][1] + cmfb_pmos + boot[2][1] + sw_n[1],
         pmos_top,
         cmfb_p + pair + cmfb_n,
+        ota_loads,
         ota_nmos,
     ]
     centre = RIGHT / 2

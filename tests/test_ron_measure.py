@@ -6,7 +6,6 @@
 # the bootstrapped one.
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -14,7 +13,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches" / "settle.sp").read_text()
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def section(start, end):

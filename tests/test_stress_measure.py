@@ -6,7 +6,6 @@
 # a known answer.
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -15,7 +14,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches" / "stress.sp").read_text()
 CONTROL = DECK[DECK.index(".control"):DECK.index(".endc") + len(".endc")]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def stand_in(boosts):

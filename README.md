@@ -100,7 +100,7 @@ the verdict is then SIGNOFF OPEN.
 
 ## 6. Results
 
-The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 389 µm) and every other block a
+The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 413 µm) and every other block a
 schematic with estimated wire loads. signoff/adc.toml simulates the extracted int1 (C only), and
 signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI2 is `.ci/run` in a clean clone of
 commit d20cdc9 with an empty HOME: SIGNOFF PASS for int1, and for adc every row met or pending except two
@@ -135,13 +135,18 @@ flow brought. Every figure below is the worst over the corners of its row unless
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, CI2 |
 | int1_step (int1.toml) | 39 mV to 47.6 mV | 42.99 mV to 43.03 mV | all | extracted, CI2 |
 
-int1 passes DRC on one thread with the kit's deck and LVS (121 devices, 31 ports), and its planted fault
+int1 passes DRC on one thread with the kit's deck and LVS (125 devices, 31 ports), and its planted fault
 (a Cin unit moved onto the Cu bottom) is caught by LVS. Antenna and density rules were not run. The
 crossing runs are in doc/crossings.md.
 
 The power figure is the mean of VDDA, VDDD and VREF power over the 16 periods. VDDD feeds only the
 transistor buffers between the logic and the core, because the logic runs in d_cosim and draws no
 power in the simulation, so the power of the synthesised logic is not in it.
+
+No conversion of the sign-off runs with the input common mode at the top of its range. One 16-period
+conversion at slow with VINP and VINN at 0.8 V ± 0.225 V (`make convert CORNER=slow VIN=0.45 VICM=0.8`)
+is run outside CI, because it takes about 35 minutes. With the bottom short at 75 fF it returned code 762
+against the ideal 805.5, and with 156 fF code 807, both on the first ota1.
 
 The rows not met and the parts not built are listed with their reasons in signoff/pending, which CI
 prints.

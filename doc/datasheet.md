@@ -21,7 +21,8 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 | Run | Command |
 |---|---|
 | CI2 | `.ci/run` in a clean clone of commit d20cdc9 with an empty HOME |
-| G | `signoff sim signoff/adc.toml model --corner C` and `... wake --corner typical`, the model fed by its block benches on the extracted int1; CI2 gives the same SNDR and INL |
+| G | `signoff sim signoff/adc.toml model --corner C` and `... wake --corner typical`, the model fed by its block benches on the extracted int1, with the first ota1; CI2 gives the same SNDR and INL |
+| H | `signoff sim signoff/adc.toml BENCH --corner C` on the redrawn int1 with the second ota1 (settle, ota1_loop, noise, offset_phi2, wake, stress, pd and a conversion at slow with the input common mode at 0.8 V) |
 
 ## 2. Pins
 
@@ -81,19 +82,26 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | DNL at 12 bits, smoothed | | 0.27 LSB | 0.19 LSB | 0.24 LSB | model, G |
 | Gain error, 64 periods | | 0.33 % | 0.34 % | 0.52 % | model, G |
 | Offset, nominal devices | | 0.77 mV | 0.68 mV | 0.83 mV | model, G |
-| Input-referred noise, 64 periods | | 45.1 µV | 39.9 µV | 50.6 µV | schematic .noise and kT/C, G |
-| Input-referred noise, slow 105 °C | ≤ 60 µV | | 50.7 µV | | schematic .noise and kT/C, CI2 |
+| Input-referred noise, 64 periods, flicker from 10 Hz, first ota1 | | 45.1 µV | 39.9 µV | 50.6 µV | schematic .noise and kT/C, G |
+| Input-referred noise, slow 105 °C, flicker from 3.7 Hz | ≤ 60 µV | | 34.4 µV | | schematic .noise and kT/C, an estimate, H |
 | 16-period resolution, rms | | 0.30 codes, 9.20 bits | 0.29 codes, 9.21 bits | 0.30 codes, 9.20 bits | model, G |
-| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −2.54 mV to 5.12 mV | | | extracted, CI2 |
+| Offset, mean ± 3σ, 10 mismatch samples, first ota1 | ±6 mV | −2.54 mV to 5.12 mV | | | extracted, CI2 |
+| ota1 offset in φ2 referred to the input, mean ± 3σ, 40 mismatch samples | ±6 mV | −3.54 mV to 3.40 mV | | | extracted, H |
 | 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI2 |
 | Model against transistors, 16-period code | ≤ 1 code | 0 codes | 1 code | 1 code | model and extracted, CI2 |
 | Active power | ≤ 1.0 mW | 0.459 mW | | | extracted, CI2 |
 | Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.43 µA | extracted, CI2 |
 | Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.0021 % worst | | | extracted, CI2 |
-| Wake-up, OTA output CM error at 2 µs | ≤ 5 mV | 3.42 mV worst | | | extracted, CI2 |
-| First-integrator settling in 50 ns | ≤ 0.02 % | | 0.0104 % | | extracted, CI2 |
-| ota1 phase margin in φ2 | ≥ 60° | **54.1°** | 63.4° | **46.0°** | extracted, CI2 |
+| Wake-up, OTA output CM error against its final value at 2 µs | ≤ 5 mV | 3.42 mV worst, first ota1 | | | extracted, CI2 |
+| First-integrator settling, largest error from 50 ns to the end of φ2, common mode 0.25 V, 0.55 V, 0.8 V | ≤ 0.02 % | | 0.0165 %, 0.0187 %, **0.0233 %** | | extracted, H |
+| ota1 phase margin, worst configuration | ≥ 60° | 70.8° | 72.6° | 65.7° | extracted, H |
 | ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI2 |
+
+The noise row is an estimate, and it takes parts of the network as ideal. It is the .noise of ota1
+alone in its φ2 network, with noiseless switches, an ideal 10 µA bias, an ideal CMFB and an ideal VCM,
+with ota1's flicker integrated from 3.7 Hz (the reciprocal of the 0.27 s record of 4096 conversions
+behind the SNDR figure), plus the kT/C of both phases. The bias cell, the CMFB and the switches of
+the whole int1 are not in it, so the margin to the limit is smaller than the figure suggests.
 
 The model's SNDR holds the quantization of the loop, ota1's finite and level-dependent gain, the
 settling of both paths and the seeded noise of the noise bench. ota1's gain of 687 V/V (57 dB) at
@@ -123,16 +131,18 @@ The histogram shows 1000 conversions of 0 V with the noise on.
 ## 8. Power and wake-up
 
 The macro draws 0.46 mW while converting at typical and 2.4 µA of leakage in power-down at fast. After
-PD falls, the bias settles within 1 % and both OTA output common modes within 5 mV of VCM in 2 µs, with
-the clock running and the integrators in reset.
+PD falls, the bias settles within 1 % and both OTA output common modes within 5 mV of their final values
+in 2 µs, with the clock running and the integrators in reset (1.4 mV at slow, 0.8 mV at fast, run H). The
+switched-capacitor CMFB leaves those final values off VCM: 2 µs after PD falls, ota1's output common
+mode sits 26 mV and ota2's 24 mV under VCM at fast, and 2 mV and 9 mV at slow (run H).
 
 ![Wake-up from power-down](wakeup.png)
 
 ## 9. Layout
 
-The first integrator is drawn by layout/int1.py (201 µm × 389 µm): ota1 and its CMFB, the bootstrapped
+The first integrator is drawn by layout/int1.py (201 µm × 413 µm): ota1 and its CMFB, the bootstrapped
 and plain switches, and a common-centroid cap_cmim array of Cin, Cu and CI1 for both sides with a ring
-of dummies. It passes the kit's DRC on one thread and LVS (121 devices, 31 ports), and every transistor
+of dummies. It passes the kit's DRC on one thread and LVS (125 devices, 31 ports), and every transistor
 bench simulates its C-only extraction. The other blocks are schematics with estimated wire loads.
 
 ![Drawn first integrator](int1_layout.png)

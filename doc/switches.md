@@ -37,10 +37,10 @@ every case.
 
 The drawn int1 adds about 40 fF of wiring to the gate and top nets, and with 75 fF the boost of its
 input switches fell to 0.65 V at fast (0.49 VDDA). bootsw therefore takes its cap side as a parameter
-(cb, 7.02 µm or 75 fF by default), and int1's input switches use 10.15 µm (156 fF), which restores
-0.88 V at fast on the extracted int1 (`signoff sim signoff/adc.toml stress --corner fast`). The bottom
-short and the C21 switches keep 75 fF, because a larger cap on the bottom short takes more charge from bp
-and bn as it closes and cost the φ2 transfer its settling (doc/failures/bootsw-layout-boost.md).
+(cb, 7.02 µm or 75 fF by default), and int1's input switches and its bottom short use 10.15 µm
+(156 fF), which restores 0.88 V at fast on the extracted int1 (`signoff sim signoff/adc.toml stress
+--corner fast`). With 75 fF the bottom short did not close at slow with both plates near 0.8 V
+(doc/failures/int1-bottom-short-boost.md). The C21 switches of int2 keep 75 fF.
 
 The gate lines keep each bootstrap open in IDLE and power-down, so the boot caps stay charged, the pins
 draw nothing and the Cin bottom plates float between the open switches.
@@ -57,13 +57,17 @@ Bench ota1_loop prints the 16/48 µm figure as `ron_tg16_kohm`.
 The table gives the on-resistance of each switch over its signal range at slow. The bootstrapped switch
 is measured by bench settle in a clocked transient: a copy settles a known 20 pF in each φ1 from 90 mV
 above its level, on a ladder of levels from 1.05 V down to 0 V, and the resistance is the time constant
-of that settling over 20 pF. The other switches were measured in a DC sweep (bench ota1_loop). Each was
-run as `signoff sim signoff/adc.toml BENCH --corner slow`.
+of that settling over 20 pF. The bottom short is measured in place on the extracted int1 by bench
+settle: the bottom-plate difference decays from 3 ns to 8 ns into φ2 with the time constant given, the
+worst of its six cases, and the resistance is that time constant over the series capacitance of both
+sides, Cin and the extracted bottom-plate wiring (about 0.35 pF at slow). The other switches were
+measured in a DC sweep (bench ota1_loop). Each was run as `signoff sim signoff/adc.toml BENCH --corner
+slow`.
 
 | Switch | Gate line | Device | Signal range | Ron, worst at slow | Limit |
 |---|---|---|---|---|---|
 | Input to VINP, VINN | bots | bootsw | 0 V to 1.05 V | 0.81 kΩ | 5 kΩ |
-| Input bottoms shorted | boti | bootsw | 0.25 V to 0.8 V | within the row above | 5 kΩ |
+| Input bottoms shorted | boti | bootsw, 156 fF | 0.25 V to 0.8 V | about 5.2 kΩ (τ 1.81 ns on the drawn int1) | 5 kΩ |
 | C21 sampling (int2) | b2s | bootsw | 0.1 V to 0.6 V | 0.49 kΩ | 5 kΩ |
 | DAC1 bottom to VREF | dacp, dacn | TG 8/24 µm | 0.5 V | 2.60 kΩ | 5 kΩ |
 | DAC1 bottom to VSSA | dacp, dacn | NMOS 4/0.13 µm | 0 V | 0.18 kΩ | |
@@ -75,13 +79,17 @@ run as `signoff sim signoff/adc.toml BENCH --corner slow`.
 | CMFB refresh, output side | p2 | TG 0.5/1.5 µm | 0.2 V to 0.55 V | not measured | |
 | CMFB refresh, cmc side | p1, p2 | TG 2/4 µm | 0.45 V to 0.95 V | 49 kΩ | |
 
+The bottom short misses its 5 kΩ by about 4 % at a common mode of 0.8 V, where its channel carries the
+most body bias. The plates still meet within about 10 ns, and the settling of the transfer is set by
+ota1 (doc/failures/ota1-settling.md). The item stays in signoff/pending.
+
 ## 5. Device voltages
 
 Bench stress runs int1 and int2 for two periods at fast with VINP at 1.05 V and VINN at 0.55 V, the top
 of the input range, and takes the worst voltage between the terminals of every bootstrap device at every
-point. The boosted gate of each main switch stays within 1.087 V of either channel end on the extracted
+point. The boosted gate of each main switch stays within 1.082 V of either channel end on the extracted
 int1 (row boot_stress).
 The devices that swing rail to rail in the off state (the charge PMOS, the gate pull-down and the control
 of the top-to-gate PMOS) carry VDDA itself, and edges coupled through the boot cap add up to 9 mV, so the
-worst over every device is 1.329 V on the schematic and 1.348 V on the extracted int1 against 1.32 V
+worst over every device is 1.329 V on the schematic and 1.345 V on the extracted int1 against 1.32 V
 (row boot_devices, listed as open).

@@ -8,8 +8,9 @@ and `build/layout/int1_lvs.spice`, which is the schematic of int1 and its subcir
 estimated wire loads (`cparasitic`), for LVS. `signoff run signoff/int1.toml` then runs the kit's
 KLayout DRC deck on one thread, LVS, a C-only extraction and the row below on the extracted netlist.
 
-The macro is 201 µm wide and 389 µm high (0.078 mm²). The capacitor array fills the upper 280 µm and
-the transistors, the Miller and boot capacitors and the CMFB capacitors fill the lower 109 µm.
+The macro is 201 µm wide and 413 µm high (0.083 mm², over the 0.08 mm² that the plan budgets for int1).
+The capacitor array fills the upper 280 µm and the transistors, the Miller and boot capacitors and the
+CMFB capacitors fill the lower 133 µm.
 
 ![int1 layout](../doc/int1_layout.png)
 
@@ -41,9 +42,10 @@ Cu row one dummy neighbour and one of the other side, so the tops of both sides 
 
 ## 3. Transistors and routing
 
-Five rows of transistors are placed under the array: the NMOS switches and the three bootstrapped
-switches, their PMOS with the CMFB transmission gates, the OTA tail, bias and output loads, the CMFB
-NMOS around the ABBA input pair, and the output stage with the ABBA first-stage loads, the zero
+Six rows of transistors are placed under the array: the NMOS switches and the three bootstrapped
+switches, their PMOS with the CMFB transmission gates, the OTA tail in two halves with the bias
+mirrors and the output loads, the CMFB NMOS around the ABBA input pair, the fixed first-stage loads in
+ABBA with their mirror diodes, and the output stage with the common-mode loads in ABBA, the zero
 resistors and the power-down devices. Every transistor has its own body tap. Gates and drains reach
 Metal3 rails above their row and sources and taps the rails below it, and Metal4 trunks join the
 rails of a net. A rail of a quiet net (summing nodes, tops, cmc, the CMFB refresh nodes, d1, zp/zn,
@@ -53,9 +55,8 @@ pair (sump and sumn, tp and tn, d1p and d1n and so on) share one track, so their
 long.
 
 The Miller capacitors sit over the sides of the transistor rows, on the x1 trunks, and the boot
-capacitors over their switches. The boot caps of the input switches are 10.15 µm a side (156 fF), because
-the drawn gate and top nets add about 40 fF to the 20 fF of their devices. The bottom short keeps 7.02 µm
-(75 fF). The CMFB
+capacitors over their switches. The boot caps of the input switches and the bottom short are 10.15 µm a side (156 fF), because
+the drawn gate and top nets add about 40 fF to the 20 fF of their devices. The CMFB
 capacitors sit below the last rail channel, because a few fF from a phase line onto their plates
 moved the output common mode by 24 mV in the step bench. Every port is a Metal4 trunk that ends at
 the bottom edge with its label there.
@@ -67,28 +68,29 @@ The run of `signoff run signoff/int1.toml` gave the results below.
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | no violation |
-| LVS | 121 devices and 31 ports match |
-| Extraction | 2793 fF of wiring |
-| int1_step.step_mv, 39 mV to 47.6 mV | 42.99 mV to 43.03 mV over typical, slow and fast |
+| LVS | 125 devices and 31 ports match |
+| Extraction | 3192 fF of wiring |
+| int1_step.step_mv, 39 mV to 47.6 mV | 42.94 mV to 42.98 mV over typical, slow and fast |
 | Planted fault (`layout/faults/swapped_unit.patch`) | caught by LVS |
 
 The extracted capacitance of the signal nets, in fF to every other net, is listed below.
 
 | Net | P | N |
 |---|---|---|
-| sum | 296 | 291 |
+| sum | 314 | 309 |
 | t | 80 | 81 |
 | b | 153 | 129 |
-| d | 186 | 176 |
-| x1 | 556 | 546 |
+| d | 187 | 176 |
+| x1 | 573 | 560 |
+| d1 (ota1) | 82 | 72 |
 
-The step bench also prints the error of the second transfer 50 ns after topi rises against its held
-value. In the run of the table above it was 0.0019 % at slow on the extracted layout, and 0.017 % on
-the schematic in an earlier run. An earlier cut of the layout gave 0.041 %, so the settling row must be
-checked on the layout whenever either changes.
+Bench settle at slow holds the transfer error from 50 ns to the end of φ2 on this extraction, and it
+moved from 0.0109 % to 0.041 % between two cuts that differ only in ota1's common-mode balance
+(doc/failures/ota1-settling.md), so the settling rows must be checked on the layout whenever either
+changes.
 
-The offset bench without mismatch gave −0.19 mV on the schematic and +0.69 mV on the extracted
-layout at typical. Removing from the extracted netlist the capacitance between the summing nodes or
+With the first ota1, the offset bench without mismatch gave −0.19 mV on the schematic and +0.69 mV on
+the extracted layout at typical. Removing from the extracted netlist the capacitance between the summing nodes or
 tops and the gate lines (tops, topi, rst, dac, bots, boti, the CMFB phases) took an earlier cut from
 0.64 mV to 0.21 mV, and removing all their coupling to nets other than the supplies and the bottom
 plates took it to 0.007 mV. The remaining couplings are a few tenths of a fF to about 1 fF each, from

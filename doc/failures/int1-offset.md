@@ -52,10 +52,15 @@ mean offset of 3.2 mV is the error of the unsettled transfers, not mismatch.
 
 ## 4. Status
 
-The loads cannot grow without slowing d1, and ota1's phase margin is already open, so ota1 stays as
-built. The input switches of the drawn int1 then took 156 fF boot caps (doc/failures/bootsw-layout-boost.md),
-and the whole CI run of commit d20cdc9 (.ci/run in a clean clone) measured the row at −2.54 mV to 5.12 mV
-(mean ± 3σ of the same 10 samples), inside ±6 mV, so the row is met and left signoff/pending. The
-stretch row (±3 mV) is still missed. Meeting the row needs the offset of ota1
-kept out of the top-plate charge, for example an offset-compensated transfer that samples the tops
-against the summing node, or a chopped ota1. That is a change of the plan and was not tried.
+The locked row takes ten samples, and its pass on the drawn int1 in the CI run of commit d20cdc9
+(−2.54 mV to 5.12 mV) rested on that draw. Bench offset_phi2 reads ota1's offset at the summing nodes
+in a held φ2 and refers it to the input by Ctop/Cin = 2.76, over 40 samples of the extracted int1 at
+typical. With ota1 as above it gave a mean of 0.37 mV and a sigma of 2.34 mV, 7.40 mV against 6 mV.
+
+The redesign for settling (doc/failures/ota1-settling.md) also acts on the offset. The input pair grew
+to 160/1 µm a side in weak inversion, so its gm per current nearly doubled, and the first-stage loads
+are current sources of 3 µm length with about 200 µm² and 135 µm² a side. Their offset then refers to
+ota1's input with gm_load/gm_pair well under one. On the redrawn int1 the same bench gives a sigma of
+1.16 mV at the input (0.42 mV at the summing nodes) and −3.54 mV to 3.40 mV over 40 samples
+(`signoff sim signoff/adc.toml offset_phi2 --corner typical --samples 40`), inside ±6 mV. The project
+row offset_phi2 holds it. The stretch row (±3 mV) is still missed.

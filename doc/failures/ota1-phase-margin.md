@@ -39,7 +39,9 @@ failed), so that bench would need a power-up start before the larger stage could
 
 ## 4. Status
 
-No point meets both rows. ota1 stays as built, the row ota1_pm stays open in signoff/pending with its
-figures, and settling and every other row of int1 hold. Meeting both needs a change of the second stage
-beyond its current, for example a cascoded or split-load output that moves the output pole without the
-settling cost, which was not tried.
+The redesign for settling (doc/failures/ota1-settling.md) took the first-stage loads' gates off d1 and
+shortened the second stage, which moved the zero resistor's pole far above the crossover. On the
+redrawn and extracted int1 the worst configuration now has 70.8° at typical, 72.6° at slow (72.6° in
+φ2) and 65.7° at fast (reset), and the common-mode loop 75° or more
+(`signoff sim signoff/adc.toml ota1_loop --corner C`). The row ota1_pm is met and left
+signoff/pending.

@@ -300,8 +300,15 @@ rdac   dp    dn    1k   noisy=0
 rbcm   bp    bias  1g   noisy=0
 rdcm   dp    bias  1g   noisy=0
 vbias  bias  0     0.6
-lp     outp  sump  1e6
-ln     outn  sumn  1e6
+* DC feedback for the operating point only, with the summing nodes at VCM in
+* common mode. Tying them to the outputs admits a second operating point at
+* slow, -40 C, with both outputs near 0.79 V and the pair off, which the
+* first-stage loads of ota1 (current sources, the common mode set through
+* cmc) let the op find.
+esp    spx   0     vol='v(vcm)+0.5*(v(outp)-v(outn))'
+esn    snx   0     vol='v(vcm)-0.5*(v(outp)-v(outn))'
+lp     spx   sump  1e6
+ln     snx   sumn  1e6
 vtest  tsrc  0     dc 0 ac 1
 rtest  tsrc  0     1k   noisy=0
 

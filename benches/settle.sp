@@ -25,12 +25,18 @@ xmib2  ib2   ib2   vdda  vdda  sg13_lv_pmos w=4u l=1u
 * inputs, 0.5 V differential, each side through 1 kOhm
 * ------------------------------------------------------------------------
 * Six cases, each a release from reset into three transfers: common mode
-* 0.55 V, 0.25 V and 0.8 V, each with both signs. Each level changes in
-* the reset between two cases.
+* 0.55 V, 0.25 V and 0.8 V, each with both signs. Six deep cases follow in
+* the same order, each a release into eight transfers, so x1 ends near
+* 0.30 V after the seventh and 0.34 V after the eighth, the levels a
+* conversion reaches. Each level changes in the reset between two cases.
 vinp   vinp_src 0  pwl(0 0.8 3.0u 0.8 3.001u 0.3 4.25u 0.3 4.251u 0.5 5.5u 0.5 5.501u 0
-+ 6.75u 0 6.751u 1.05 8.0u 1.05 8.001u 0.55)
++ 6.75u 0 6.751u 1.05 8.0u 1.05 8.001u 0.55
++ 9.245u 0.55 9.246u 0.8 11.62u 0.8 11.621u 0.3 13.995u 0.3 13.996u 0.5 16.37u 0.5 16.371u 0
++ 18.745u 0 18.746u 1.05 21.12u 1.05 21.121u 0.55)
 vinn   vinn_src 0  pwl(0 0.3 3.0u 0.3 3.001u 0.8 4.25u 0.8 4.251u 0 5.5u 0 5.501u 0.5
-+ 6.75u 0.5 6.751u 0.55 8.0u 0.55 8.001u 1.05)
++ 6.75u 0.5 6.751u 0.55 8.0u 0.55 8.001u 1.05
++ 9.245u 1.05 9.246u 0.3 11.62u 0.3 11.621u 0.8 13.995u 0.8 13.996u 0 16.37u 0 16.371u 0.5
++ 18.745u 0.5 18.746u 0.55 21.12u 0.55 21.121u 1.05)
 rinp   vinp_src vinp 1k
 rinn   vinn_src vinn 1k
 
@@ -46,15 +52,24 @@ vph2d  ph2d  0  pulse(0 1 66n  1n 1n 56.5n 125n)
 * with the input and a DAC1 injection of the same sign, so the step is the
 * gross step. The third transfer phase is held from 375 ns after the
 * release, where phi2 is high, so its final value is settled at 855 ns,
-* and reset follows from 875 ns. Power-down follows the last case with
+* and reset follows from 875 ns.
+* The deep cases start at 9.495 us, one every 2.375 us: six ordinary
+* transfers, the seventh held from 875 ns to 1375 ns (read at 1355 ns), the
+* eighth, in the sub-period after the hold, held from 1500 ns to 2000 ns
+* (read at 1980 ns), then reset. Power-down follows the last case with
 * every phase low.
-.param trel=1995n tcase=1250n tpd=9.4u
+.param trel=1995n tcase=1250n tdeep=9495n tdcase=2375n tpd=23.7u
 .func run(k) {u(time-trel-k*tcase)-u(time-trel-k*tcase-875n)}
 .func held(k) {u(time-trel-k*tcase-375n)-u(time-trel-k*tcase-875n)}
+.func rund(j) {u(time-tdeep-j*tdcase)-u(time-tdeep-j*tdcase-2000n)}
+.func heldd(j) {u(time-tdeep-j*tdcase-875n)-u(time-tdeep-j*tdcase-1375n)
++ +u(time-tdeep-j*tdcase-1500n)-u(time-tdeep-j*tdcase-2000n)}
 bpdst  pdst  0  v='u(time-tpd)'
-bidle  idle  0  v='max(1-run(0)-run(1)-run(2)-run(3)-run(4)-run(5),v(pdst))'
-bhold  hold  0  v='held(0)+held(1)+held(2)+held(3)+held(4)+held(5)'
-bpos   pos   0  v='run(0)+run(2)+run(4)'
+bidle  idle  0  v='max(1-run(0)-run(1)-run(2)-run(3)-run(4)-run(5)
++ -rund(0)-rund(1)-rund(2)-rund(3)-rund(4)-rund(5),v(pdst))'
+bhold  hold  0  v='held(0)+held(1)+held(2)+held(3)+held(4)+held(5)
++ +heldd(0)+heldd(1)+heldd(2)+heldd(3)+heldd(4)+heldd(5)'
+bpos   pos   0  v='run(0)+run(2)+run(4)+rund(0)+rund(2)+rund(4)'
 bp1    p1s   0  v='{vdd}*v(ph1)*(1-v(hold))*(1-v(pdst))'
 bp1d   p1ds  0  v='{vdd}*v(ph1d)*(1-v(hold))*(1-v(pdst))'
 bp2    p2s   0  v='{vdd}*max(v(ph2),v(hold))*(1-v(pdst))'
@@ -131,32 +146,47 @@ vkick  kick  0  pwl( 0 0 590n 0.00 590.5n 0.04 715n 0.04 715.5n 0.08 840n 0.08 8
 
 .control
 save x1p x1n topi vcm vdda vdd#branch vref#branch swr vinp_src vinn_src v(xdut.bp) v(xdut.bn)
-tran 0.1n 9.9u uic
+tran 0.1n 24.2u uic
 
 * transfer settling, each case
-* The transfer phase starts when topi crosses mid-supply in the third
-* sub-period. The start value is taken 5 ns earlier, before the summing-node
-* kick reaches x1, and the error is the largest from 50 ns to the end of the
-* phase (56.5 ns) against the held final value, over the step.
+* The transfer phase starts when topi crosses mid-supply in the measured
+* sub-period: the third of each case, then the seventh and the eighth of
+* each deep case. The start value is taken 5 ns earlier, before the
+* summing-node kick reaches x1, and the error is the largest from 50 ns to
+* the end of the phase (56.5 ns) against the held final value, over the
+* step. Each figure is the worse of both signs at one common mode and level.
 let xd = v(x1p)-v(x1n)
 let xcm = 0.5*(v(x1p)+v(x1n))-v(vcm)
 let vind = v(vinp_src)-v(vinn_src)
 let bd = v(xdut.bp)-v(xdut.bn)
 let vhalf = 0.5*vecmax(v(vdda))
+foreach name cm055 cm025 cm080 x030_cm055 x030_cm025 x030_cm080 x034_cm055 x034_cm025 x034_cm080
+  let err_pct_$name = 0
+end
 let err_pct = 0
 let cm_mv = 0
 let tau_short = 0
 let k = 0
-let sign_k = 1
-foreach case cm055 cm055 cm025 cm025 cm080 cm080
-  let trel_k = 1995n + k*1250n
-  let tsearch = trel_k + 255n
+foreach case cm055 cm055 cm025 cm025 cm080 cm080 x030_cm055 x034_cm055 x030_cm055 x034_cm055 x030_cm025 x034_cm025 x030_cm025 x034_cm025 x030_cm080 x034_cm080 x030_cm080 x034_cm080
+  if k lt 6
+    let trel_k = 1995n + k*1250n
+    let tsearch = trel_k + 255n
+    let tfin = trel_k + 855n
+    let sign_k = 1 - 2*(k - 2*floor(k/2))
+  else
+    let d = k - 6
+    let j = floor(d/2)
+    let lev = d - 2*j
+    let trel_k = 9495n + j*2375n
+    let tsearch = trel_k + 755n + lev*625n
+    let tfin = trel_k + 1355n + lev*625n
+    let sign_k = 1 - 2*(j - 2*floor(j/2))
+  end
   meas tran t0 when v(topi)=vhalf rise=1 td=$&tsearch
   let tpre = t0 - 5n
   let t50 = t0 + 50n
   let tend = t0 + 56.5n
-  let tfin = trel_k + 855n
-  let tin = trel_k + 300n
+  let tin = t0 - 20n
   meas tran x1start find xd at=$&tpre
   meas tran x1final find xd at=$&tfin
   meas tran vin_applied find vind at=$&tin
@@ -173,15 +203,12 @@ foreach case cm055 cm055 cm025 cm025 cm080 cm080
     let err_k = 100
   end
 
-* both signs of one common mode, positive first
   if sign_k gt 0
     echo "step_up_mv_$case = $&step_mv"
-    let err_cm = err_k
   else
     echo "step_down_mv_$case = $&step_mv"
-    let err_cm = max(err_cm, err_k)
-    echo "err_pct_$case = $&err_cm"
   end
+  let err_pct_$case = max(err_pct_$case, err_k)
   let err_pct = max(err_pct, err_k)
 
 * bottom short, time constant of the bottom-plate difference between 3 ns
@@ -199,7 +226,10 @@ foreach case cm055 cm055 cm025 cm025 cm080 cm080
   meas tran x1cm find xcm at=$&tfin
   let cm_mv = max(cm_mv, abs(1000*x1cm))
   let k = k + 1
-  let sign_k = -sign_k
+end
+foreach name cm055 cm025 cm080 x030_cm055 x030_cm025 x030_cm080 x034_cm055 x034_cm025 x034_cm080
+  let err_name = err_pct_$name
+  echo "err_pct_$name = $&err_name"
 end
 echo "err_pct = $&err_pct"
 echo "x1_cm_offset_mv = $&cm_mv"
@@ -233,8 +263,8 @@ echo "ron_input_kohm = $&ron_input_kohm"
 echo "ron_c21_kohm = $&ron_c21_kohm"
 
 * power-down current of int1 and the bias block, VDDA and VREF
-meas tran idd_pd avg i(vdd) from=9.7u to=9.9u
-meas tran iref_pd avg i(vref) from=9.7u to=9.9u
+meas tran idd_pd avg i(vdd) from=24.0u to=24.2u
+meas tran iref_pd avg i(vref) from=24.0u to=24.2u
 let pd_current_na = -1e9*(idd_pd+iref_pd)
 echo "pd_current_na = $&pd_current_na"
 .endc

@@ -2,10 +2,11 @@
 # test_settle_measure.py  known answers for the settling envelope of settle
 # ------------------------------------------------------------------------
 # The phase timing and the transfer-settling measure of benches/settle.sp
-# run here on stand-in waveforms: x1 steps by the designed step in the
-# third transfer of each case, with error bumps of known height placed
-# inside and just outside the window from 50 ns to 56.5 ns, and the bottom
-# plates decay with a known time constant.
+# run here on stand-in waveforms: x1 steps by the designed step in each
+# measured transfer (the third of each case, the seventh and the eighth of
+# each deep case), with error bumps of known height placed inside and just
+# outside the window from 50 ns to 56.5 ns, and the bottom plates decay
+# with a known time constant.
 import math
 import pathlib
 import re
@@ -16,10 +17,17 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches" / "settle.sp").read_text()
 
-CASES = 6
-START = 2315e-9          # topi mid-rise of the third transfer of case 0
-PERIOD = 1250e-9
-SIGNS = [1, -1, 1, -1, 1, -1]
+# topi mid-rise of each measured transfer, its sign and its figure, in the
+# order of the deck: six cases, then six deep cases of two transfers each
+MEASURED = []
+for k, cm in enumerate(["cm055", "cm055", "cm025", "cm025", "cm080", "cm080"]):
+    MEASURED.append((2315e-9 + k * 1250e-9, 1 if k % 2 == 0 else -1, cm, False))
+for j, cm in enumerate(["cm055", "cm055", "cm025", "cm025", "cm080", "cm080"]):
+    for lev, name in enumerate(["x030", "x034"]):
+        MEASURED.append((10315e-9 + j * 2375e-9 + lev * 625e-9, 1 if j % 2 == 0 else -1,
+                         name + "_" + cm, lev == 1))
+CASES = len(MEASURED)
+STOP = 24.2e-6
 
 
 def section(start, end):
@@ -36,13 +44,15 @@ def pwl(points):
 
 
 def x1_points(errors, outside, steps):
-    """x1 differential: each case steps at START + k PERIOD, with a triangle
-    of height errors[k] (fraction of the step) peaking at 53 ns and bumps of
-    outside[k] at 42 ns and 62 ns, outside the window."""
+    """x1 differential: each measured transfer steps at its topi rise, with
+    a triangle of height errors[k] (fraction of the step) peaking at 53 ns
+    and bumps of outside[k] at 42 ns and 62 ns, outside the window. The
+    eighth transfer of a deep case starts from the seventh's final value."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for k in range(CASES):
-        t0 = START + k * PERIOD
+    for k, (t0, _, _, follows) in enumerate(MEASURED):
+        if not follows:
+            level = 0.0
         step = steps[k]
         final = level + step
         def at(ns, value):
@@ -58,30 +68,33 @@ def x1_points(errors, outside, steps):
         at(58, final)
         at(62, final + outside[k] * step)
         at(66, final)
-        # reset back to zero before the next case
-        at(700, final)
-        at(800, 0.0)
-        level = 0.0
-    points.append((9.9e-6, 0.0))
+        last = k + 1 == CASES or not MEASURED[k + 1][3]
+        if last:
+            # reset back to zero before the next case
+            at(560, final)
+            at(600, 0.0)
+            level = 0.0
+        else:
+            level = final
+    points.append((STOP, 0.0))
     return points
 
 
 def bottom_points(tau):
     points = [(0.0, 0.0)]
-    for k in range(CASES):
-        t0 = START + k * PERIOD
+    for t0, _, _, _ in MEASURED:
         points.append((t0 - 1e-9, 0.5))
         for n in range(0, 41):
             t = n * 0.5e-9
             points.append((t0 + t, 0.5 * math.exp(-t / tau)))
         points.append((t0 + 400e-9, 0.0))
-    points.append((9.9e-6, 0.0))
+    points.append((STOP, 0.0))
     return points
 
 
 def run(tmp_path, errors, outside=None, steps=None, tau=2e-9, measure=None):
     outside = outside or [0.0] * CASES
-    steps = steps or [designed_step(s) for s in SIGNS]
+    steps = steps or [designed_step(m[1]) for m in MEASURED]
     phases = section("* phases, 125 ns sub-period", "* gate lines through 100 Ohm")
     topi = re.search(r"^btopi\s+topi_s.*$", DECK, re.M).group(0)
     inputs = section("vinp   vinp_src", "* ------------------------------------------------------------------------\n* phases")
@@ -105,7 +118,7 @@ rbn bn ref 1
 xdut 0 standin
 .control
 save x1p x1n topi vcm vdda vinp_src vinn_src v(xdut.bp) v(xdut.bn)
-tran 0.1n 9.9u
+tran 0.1n 24.2u
 let xd = v(x1p)-v(x1n)
 {measure}
 .endc
@@ -124,31 +137,51 @@ def value(figures, name, log):
     return float(figures[name])
 
 
+def errors_by_name(values, base=1e-4):
+    """Errors of each measured transfer, from {figure name: [error of the
+    positive sign, error of the negative sign]}; the rest take base."""
+    errors = []
+    for _, sign, name, _ in MEASURED:
+        pair = values.get(name, [base, base])
+        errors.append(pair[0] if sign > 0 else pair[1])
+    return errors
+
+
 def test_error_inside_the_window(tmp_path):
-    errors = [1e-4, 2e-4, 3e-4, 4e-4, 5e-4, 6e-4]
+    errors = errors_by_name({
+        "cm055": [1e-4, 2e-4], "cm025": [3e-4, 4e-4], "cm080": [5e-4, 6e-4],
+        "x030_cm055": [0.7e-4, 0.8e-4], "x030_cm025": [1.1e-4, 0.9e-4],
+        "x030_cm080": [1.2e-4, 1.3e-4], "x034_cm055": [2.5e-4, 1.5e-4],
+        "x034_cm025": [1.6e-4, 1.7e-4], "x034_cm080": [1.8e-4, 1.9e-4]}, base=0)
     figures, log = run(tmp_path, errors)
-    assert value(figures, "err_pct_cm055", log) == pytest.approx(0.02, rel=0.05)
-    assert value(figures, "err_pct_cm025", log) == pytest.approx(0.04, rel=0.05)
-    assert value(figures, "err_pct_cm080", log) == pytest.approx(0.06, rel=0.05)
+    expect = {"cm055": 0.02, "cm025": 0.04, "cm080": 0.06, "x030_cm055": 0.008,
+              "x030_cm025": 0.011, "x030_cm080": 0.013, "x034_cm055": 0.025,
+              "x034_cm025": 0.017, "x034_cm080": 0.019}
+    for name, pct in expect.items():
+        assert value(figures, "err_pct_" + name, log) == pytest.approx(pct, rel=0.05), name
     assert value(figures, "err_pct", log) == pytest.approx(0.06, rel=0.05)
 
 
 def test_twice_the_error(tmp_path):
     figures, log = run(tmp_path, [4e-4] * CASES)
     assert value(figures, "err_pct", log) == pytest.approx(0.04, rel=0.05)
+    assert value(figures, "err_pct_x034_cm080", log) == pytest.approx(0.04, rel=0.05)
 
 
-@pytest.mark.parametrize("errors, worst", [
-    ([5e-4, 1e-4, 1e-4, 1e-4, 1e-4, 1e-4], 0.05),
-    ([1e-4, 5e-4, 1e-4, 1e-4, 1e-4, 1e-4], 0.05),
-    ([1e-4, 1e-4, 1e-4, 1e-4, 1e-4, 7e-4], 0.07),
-    ([1e-4, 1e-4, 1e-4, 1e-4, 7e-4, 1e-4], 0.07),
+@pytest.mark.parametrize("values, worst", [
+    ({"cm055": [5e-4, 1e-4]}, 0.05),
+    ({"cm055": [1e-4, 5e-4]}, 0.05),
+    ({"x034_cm025": [7e-4, 1e-4]}, 0.07),
+    ({"x034_cm025": [1e-4, 7e-4]}, 0.07),
+    ({"x030_cm080": [1e-4, 6e-4]}, 0.06),
+    ({"x030_cm080": [6e-4, 1e-4]}, 0.06),
 ])
-def test_worst_of_either_sign_and_case(tmp_path, errors, worst):
-    figures, log = run(tmp_path, errors)
+def test_worst_of_either_sign_and_case(tmp_path, values, worst):
+    figures, log = run(tmp_path, errors_by_name(values))
     assert value(figures, "err_pct", log) == pytest.approx(worst, rel=0.05)
-    cm055 = max(errors[0], errors[1]) * 100
-    assert value(figures, "err_pct_cm055", log) == pytest.approx(cm055, rel=0.05)
+    name = next(iter(values))
+    assert value(figures, "err_pct_" + name, log) == pytest.approx(worst, rel=0.05)
+    assert value(figures, "err_pct_x030_cm025", log) == pytest.approx(0.01, rel=0.05)
 
 
 def test_bumps_outside_the_window_are_left_out(tmp_path):
@@ -163,17 +196,20 @@ def test_bottom_short_time_constant(tmp_path):
     assert value(figures, "short_tau_ns", log) == pytest.approx(4.0, rel=0.05)
 
 
-def test_step_off_its_design_fails(tmp_path):
-    steps = [designed_step(s) for s in SIGNS]
-    steps[2] *= 2
+@pytest.mark.parametrize("k", [2, 13])
+def test_step_off_its_design_fails(tmp_path, k):
+    steps = [designed_step(m[1]) for m in MEASURED]
+    steps[k] *= 2
     figures, log = run(tmp_path, [1e-4] * CASES, steps=steps)
     assert value(figures, "err_pct", log) >= 100
+    assert value(figures, "err_pct_" + MEASURED[k][2], log) >= 100
 
 
 def test_swapped_sign_fails(tmp_path):
-    steps = [-designed_step(s) for s in SIGNS]
+    steps = [-designed_step(m[1]) for m in MEASURED]
     figures, log = run(tmp_path, [1e-4] * CASES, steps=steps)
     assert value(figures, "err_pct", log) >= 100
+    assert value(figures, "err_pct_x034_cm055", log) >= 100
 
 
 def test_missing_bottom_probe_fails(tmp_path):

@@ -75,7 +75,7 @@ let bias_err_pct = max(ib_final_err, ib_range_err)
 * held against the final value, and against the designed VCM of 0.7 VREF
 * as a check that the loop works at all. The switched-capacitor CMFB
 * leaves the output CM off VCM by its static error, cmc - vbc, up to about
-* 28 mV at fast, so a loop is taken as working within 30 mV of VCM. A
+* 23 mV at fast, so a loop is taken as working within 30 mV of VCM. A
 * common mode outside that window becomes the figure and fails the row.
 let cm1 = (v(xcore.x1p) + v(xcore.x1n))/2
 let cm2 = (v(xcore.x2p) + v(xcore.x2n))/2

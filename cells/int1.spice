@@ -12,7 +12,12 @@
 * sump collects the P-side caps and drives x1p through ci1p, so it is the
 * inverting input
 xota   sumn  sump  x1p   x1n   cmc   ib1   vdda  vssa  pd    ota1
-xcmfb  x1p   x1n   cmc   vcm   vbc   p1    p1b   p2    p2b   pd  vdda vssa cmfb_sc
+* The CMFB refreshes in phi1, while ota1 only holds x1: its p1 port takes
+* phi2 and its p2 port phi1. Refreshed in phi2, the charge sharing of the
+* refresh caps through their switches came on top of the transfer's
+* common-mode kick and left ota1's output common mode settling 50 ns into
+* phi2 (doc/failures/ota1-settling.md).
+xcmfb  x1p   x1n   cmc   vcm   vbc   p2    p2b   p1    p1b   pd  vdda vssa cmfb_sc
 
 * ------------------------------------------------------------------------
 * integrating caps and reset

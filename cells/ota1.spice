@@ -25,22 +25,24 @@ xmlfd  vlf   vlf   vssa  vssa  sg13_lv_nmos w=7.5u l=3u  ng=1
 xmlfp  d1p   vlf   vssa  vssa  sg13_lv_nmos w=67.5u l=3u ng=9
 xmlfn  d1n   vlf   vssa  vssa  sg13_lv_nmos w=67.5u l=3u ng=9
 
-* first-stage loads, common-mode part, 1.8 x ib a side at cmc = vbc
-* 3.6 copies of the 2u/1u vbc diode feed a mirror of twice their current.
-* With the fixed part the loads take 4.8 of the 5 x ib of each pair half,
+* first-stage loads, common-mode part, 1.9 x ib a side at cmc = vbc
+* 3.8 copies of the 2u/1u vbc diode feed a mirror of twice their current.
+* With the fixed part the loads take 4.9 of the 5 x ib of each pair half,
 * so the CMFB holds cmc a little under vbc and the output common mode under
-* VCM. Settling at slow degrades as that common mode rises, and the wake
-* bench needs it within 30 mV of VCM at fast, so the share is a compromise
-* of the two (doc/failures/ota1-settling.md).
-xmcc   vlc   cmc   vdda  vdda  sg13_lv_pmos w=7.2u l=1u  ng=4
+* VCM, most at fast; the wake bench takes a common-mode loop as working
+* within 30 mV of VCM (doc/failures/ota1-settling.md).
+xmcc   vlc   cmc   vdda  vdda  sg13_lv_pmos w=7.6u l=1u  ng=4
 xmlcd  vlc   vlc   vssa  vssa  sg13_lv_nmos w=22.5u l=3u ng=3
 xmlcp  d1p   vlc   vssa  vssa  sg13_lv_nmos w=45u  l=3u  ng=6
 xmlcn  d1n   vlc   vssa  vssa  sg13_lv_nmos w=45u  l=3u  ng=6
 
 * second stage
-* short l=0.55u keeps the gate on d1 near 0.12 pF for 1.2 to 2.2 mS
-xm5p   outp  d1p   vssa  vssa  sg13_lv_nmos w=44u  l=0.55u ng=8
-xm5n   outn  d1n   vssa  vssa  sg13_lv_nmos w=44u  l=0.55u ng=8
+* 80u/1u keeps its output resistance at the bottom of the swing (x1n at
+* 0.18 V with x1 at 0.34 V), where ota1's gain sets the transfer's settling
+* error; its 80 um2 of gate on d1 lowers the second pole, which the Miller
+* caps below take into account
+xm5p   outp  d1p   vssa  vssa  sg13_lv_nmos w=80u  l=1u    ng=8
+xm5n   outn  d1n   vssa  vssa  sg13_lv_nmos w=80u  l=1u    ng=8
 
 * output loads, driven by the CMFB
 * 40 copies of the 2u/1u vbc diode, 10 x ib a side when cmc sits at vbc
@@ -48,11 +50,11 @@ xm6p   outp  cmc   vdda  vdda  sg13_lv_pmos w=80u  l=1u  ng=40
 xm6n   outn  cmc   vdda  vdda  sg13_lv_pmos w=80u  l=1u  ng=40
 
 * Miller compensation
-* 1.7 pF puts the phi2 crossover near 48 MHz at slow with 30 uA of slew
-* current a side. rz of 1.6 kOhm places the zero on the output pole, and
-* the small d1 keeps the rz pole near 400 MHz.
-xccp   zp    outp  cap_cmim w=34u l=34u
-xccn   zn    outn  cap_cmim w=34u l=34u
+* 2.1 pF keeps the phi2 margin over 60 deg at fast with m5's gate on d1,
+* with 30 uA of slew current a side at slow. rz of 1.6 kOhm places the zero
+* near the output pole; 1.1 kOhm and 2.1 kOhm both lose margin at fast.
+xccp   zp    outp  cap_cmim w=38u l=38u
+xccn   zn    outn  cap_cmim w=38u l=38u
 xrzp   d1p   zp    vssa  rppd w=1u l=6u
 xrzn   d1n   zn    vssa  rppd w=1u l=6u
 

@@ -533,7 +533,7 @@ def place_caps(spread, taken):
 # ---------------------------------------------------------------------------
 # Items: (kind, name, w, l, fingers, source, gate, drain, body). Nets inside
 # a block carry its prefix. Sizes follow cells/*.spice, and LVS holds them.
-MILLER, ZERO = 34, 6         # ota1 xccp side and xrzp length, um
+MILLER, ZERO = 38, 6         # ota1 xccp side and xrzp length, um
 BOOT = {"bsp": 10.15, "bi": 10.15, "bsn": 10.15}    # boot cap side of each bootsw, um
 
 
@@ -545,7 +545,7 @@ def ota1():
         ("p", "mt_a", 120, 2, 12, "vdda", "ib1", "o.tail", "vdda"),
         ("p", "mib", 24, 2, 3, "vdda", "ib1", "ib1", "vdda"),
         ("p", "mlb", 8, 2, 1, "vdda", "ib1", "o.vlf", "vdda"),
-        ("p", "mcc", 7.2, 1, 4, "vdda", "cmc", "o.vlc", "vdda"),
+        ("p", "mcc", 7.6, 1, 4, "vdda", "cmc", "o.vlc", "vdda"),
         ("p", "moff", 2, 0.13, 1, "vdda", "o.pdb", "ib1", "vdda"),
         ("p", "mpdp", 1, 0.13, 1, "vdda", "pd", "o.pdb", "vdda"),
         ("p", "mt_b", 120, 2, 12, "vdda", "ib1", "o.tail", "vdda"),
@@ -570,13 +570,13 @@ def ota1():
         ("n", "mcdp", 0.5, 0.13, 1, "vssa", "pd", "o.d1p", "vssa"),
         ("n", "mclp", 1, 0.13, 1, "vssa", "pd", "x1p", "vssa"),
         ("res", "rzp", "o.d1p", "o.zp", ZERO),
-        ("n", "m5p", 44, 0.55, 8, "vssa", "o.d1p", "x1p", "vssa"),
+        ("n", "m5p", 80, 1, 8, "vssa", "o.d1p", "x1p", "vssa"),
         ("n", "mlcp_a", 22.5, 3, 3, "vssa", "o.vlc", "o.d1p", "vssa"),
         ("n", "mlcn_a", 22.5, 3, 3, "vssa", "o.vlc", "o.d1n", "vssa"),
         ("n", "mpdn", 0.5, 0.13, 1, "vssa", "pd", "o.pdb", "vssa"),
         ("n", "mlcn_b", 22.5, 3, 3, "vssa", "o.vlc", "o.d1n", "vssa"),
         ("n", "mlcp_b", 22.5, 3, 3, "vssa", "o.vlc", "o.d1p", "vssa"),
-        ("n", "m5n", 44, 0.55, 8, "vssa", "o.d1n", "x1n", "vssa"),
+        ("n", "m5n", 80, 1, 8, "vssa", "o.d1n", "x1n", "vssa"),
         ("res", "rzn", "o.d1n", "o.zn", ZERO),
         ("n", "mcln", 1, 0.13, 1, "vssa", "pd", "x1n", "vssa"),
         ("n", "mcdn", 0.5, 0.13, 1, "vssa", "pd", "o.d1n", "vssa"),
@@ -585,29 +585,30 @@ def ota1():
 
 
 def cmfb():
-    """cmfb_sc on x1p and x1n, its NMOS in two mirrored halves."""
+    """cmfb_sc on x1p and x1n, its NMOS in two mirrored halves. Its p1 port is on
+    phi2 and its p2 port on phi1, so the refresh falls in phi1 (cells/int1.spice)."""
     nmos_p = [
-        ("n", "m1p", 0.5, 0.13, 1, "vcm", "p1", "c.rop", "vssa"),
-        ("n", "tg2p", 0.5, 0.13, 1, "x1p", "p2", "c.rop", "vssa"),
-        ("n", "tg3p", 2, 0.13, 1, "vbc", "p1", "c.rcp", "vssa"),
-        ("n", "tg4p", 2, 0.13, 1, "cmc", "p2", "c.rcp", "vssa"),
+        ("n", "m1p", 0.5, 0.13, 1, "vcm", "p2", "c.rop", "vssa"),
+        ("n", "tg2p", 0.5, 0.13, 1, "x1p", "p1", "c.rop", "vssa"),
+        ("n", "tg3p", 2, 0.13, 1, "vbc", "p2", "c.rcp", "vssa"),
+        ("n", "tg4p", 2, 0.13, 1, "cmc", "p1", "c.rcp", "vssa"),
         ("n", "mpdn", 0.5, 0.13, 1, "vssa", "pd", "c.pdb", "vssa"),
     ]
     nmos_n = [
-        ("n", "tg4n", 2, 0.13, 1, "cmc", "p2", "c.rcn", "vssa"),
-        ("n", "tg3n", 2, 0.13, 1, "vbc", "p1", "c.rcn", "vssa"),
-        ("n", "tg2n", 0.5, 0.13, 1, "x1n", "p2", "c.ron", "vssa"),
-        ("n", "m1n", 0.5, 0.13, 1, "vcm", "p1", "c.ron", "vssa"),
+        ("n", "tg4n", 2, 0.13, 1, "cmc", "p1", "c.rcn", "vssa"),
+        ("n", "tg3n", 2, 0.13, 1, "vbc", "p2", "c.rcn", "vssa"),
+        ("n", "tg2n", 0.5, 0.13, 1, "x1n", "p1", "c.ron", "vssa"),
+        ("n", "m1n", 0.5, 0.13, 1, "vcm", "p2", "c.ron", "vssa"),
     ]
     pmos = [
-        ("p", "tg2p", 1.5, 0.13, 1, "x1p", "p2b", "c.rop", "vdda"),
-        ("p", "tg3p", 4, 0.13, 1, "vbc", "p1b", "c.rcp", "vdda"),
-        ("p", "tg4p", 4, 0.13, 1, "cmc", "p2b", "c.rcp", "vdda"),
+        ("p", "tg2p", 1.5, 0.13, 1, "x1p", "p1b", "c.rop", "vdda"),
+        ("p", "tg3p", 4, 0.13, 1, "vbc", "p2b", "c.rcp", "vdda"),
+        ("p", "tg4p", 4, 0.13, 1, "cmc", "p1b", "c.rcp", "vdda"),
         ("p", "mpdp", 1, 0.13, 1, "vdda", "pd", "c.pdb", "vdda"),
         ("p", "moff", 1, 0.13, 1, "vdda", "c.pdb", "cmc", "vdda"),
-        ("p", "tg4n", 4, 0.13, 1, "cmc", "p2b", "c.rcn", "vdda"),
-        ("p", "tg3n", 4, 0.13, 1, "vbc", "p1b", "c.rcn", "vdda"),
-        ("p", "tg2n", 1.5, 0.13, 1, "x1n", "p2b", "c.ron", "vdda"),
+        ("p", "tg4n", 4, 0.13, 1, "cmc", "p1b", "c.rcn", "vdda"),
+        ("p", "tg3n", 4, 0.13, 1, "vbc", "p2b", "c.rcn", "vdda"),
+        ("p", "tg2n", 1.5, 0.13, 1, "x1n", "p1b", "c.ron", "vdda"),
     ]
     return nmos_p, nmos_n, pmos
 

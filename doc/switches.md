@@ -75,8 +75,8 @@ slow`.
 | Cap tops to VCM | tops | NMOS 2/0.13 µm | 0.35 V | 2.07 kΩ | |
 | Cap tops to summing node | topi | NMOS 10/0.13 µm | 0.2 V to 0.5 V | 1.16 kΩ | |
 | Reset across CI1 | rst | NMOS 4/0.13 µm | 0.2 V to 0.5 V | 4.37 kΩ | |
-| CMFB refresh, VCM side | p1 | NMOS 0.5/0.13 µm | 0.35 V | 11.6 kΩ | |
-| CMFB refresh, output side | p2 | TG 0.5/1.5 µm | 0.2 V to 0.55 V | not measured | |
+| CMFB refresh, VCM side | p2 (int1 refreshes in φ1) | NMOS 0.5/0.13 µm | 0.35 V | 11.6 kΩ | |
+| CMFB refresh, output side | p1 | TG 0.5/1.5 µm | 0.2 V to 0.55 V | not measured | |
 | CMFB refresh, cmc side | p1, p2 | TG 2/4 µm | 0.45 V to 0.95 V | 49 kΩ | |
 
 The bottom short misses its 5 kΩ by about 4 % at a common mode of 0.8 V, where its channel carries the

@@ -8,9 +8,9 @@ and `build/layout/int1_lvs.spice`, which is the schematic of int1 and its subcir
 estimated wire loads (`cparasitic`), for LVS. `signoff run signoff/int1.toml` then runs the kit's
 KLayout DRC deck on one thread, LVS, a C-only extraction and the row below on the extracted netlist.
 
-The macro is 201 µm wide and 413 µm high (0.083 mm², over the 0.08 mm² that the plan budgets for int1).
+The macro is 201 µm wide and 416 µm high (0.0836 mm², over the 0.08 mm² that the plan budgets for int1).
 The capacitor array fills the upper 280 µm and the transistors, the Miller and boot capacitors and the
-CMFB capacitors fill the lower 133 µm.
+CMFB capacitors fill the lower 136 µm.
 
 ![int1 layout](../doc/int1_layout.png)
 
@@ -63,14 +63,15 @@ the bottom edge with its label there.
 
 ## 4. Results
 
-The run of `signoff run signoff/int1.toml` gave the results below.
+The run of `signoff run signoff/int1.toml` on the present drawing (run I in the README's results) gave
+the results below.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | no violation |
-| LVS | 125 devices and 31 ports match |
-| Extraction | 3192 fF of wiring |
-| int1_step.step_mv, 39 mV to 47.6 mV | 42.94 mV to 42.98 mV over typical, slow and fast |
+| LVS | 134 devices and 31 ports match |
+| Extraction | 3240 fF of wiring |
+| int1_step.step_mv, 39 mV to 47.6 mV | 42.58 mV, the figure over typical, slow and fast |
 | Planted fault (`layout/faults/swapped_unit.patch`) | caught by LVS |
 
 The extracted capacitance of the signal nets, in fF to every other net, is listed below.
@@ -81,13 +82,13 @@ The extracted capacitance of the signal nets, in fF to every other net, is liste
 | t | 80 | 81 |
 | b | 153 | 129 |
 | d | 187 | 176 |
-| x1 | 573 | 560 |
-| d1 (ota1) | 82 | 72 |
+| x1 | 582 | 569 |
+| d1 (ota1) | 93 | 87 |
 
-Bench settle at slow holds the transfer error from 50 ns to the end of φ2 on this extraction, and it
-moved from 0.0109 % to 0.041 % between two cuts that differ only in ota1's common-mode balance
-(doc/failures/ota1-settling.md), so the settling rows must be checked on the layout whenever either
-changes.
+Bench settle at slow holds the transfer error from 50 ns to the end of φ2 on this extraction. Its
+figure moves with ota1's common-mode balance, m5, the Miller caps and the phase in which the CMFB
+refreshes (doc/failures/ota1-settling.md), so the settling rows must be checked on the layout whenever
+any of them changes.
 
 With the first ota1, the offset bench without mismatch gave −0.19 mV on the schematic and +0.69 mV on
 the extracted layout at typical. Removing from the extracted netlist the capacitance between the summing nodes or

@@ -291,8 +291,18 @@ below changed the benches and the circuit.
      - settle read one instant 50 ns into φ2, on a zero crossing of ota1's ringing, at one common mode.
      - serious
      - settle takes the largest error from 50 ns to the end of φ2, both signs, at 0.25 V, 0.55 V and
-       0.8 V. ota1 was redesigned; the row stays open at 0.0233 %.
+       0.8 V, and ota1 was redesigned.
      - settle at slow (rows settling, settling_cm025, settling_cm055, settling_cm080)
+   * - R30a
+     - Steps where a conversion takes them, x1 ending near ±0.3 V, missed 0.02 % (0.059 %).
+     - serious
+     - int1's CMFB refreshes in φ1; m5 80/1 µm, Miller caps 2.1 pF.
+     - settle at slow, eighteen transfers (rows settling_x030_*, settling_x034_*)
+   * - R30b
+     - README and datasheet gave settling as met from x1 near 0.13 V alone.
+     - minor
+     - Both give the present figures and runs.
+     - README section 6, datasheet section 5
    * - R34
      - With 75 fF the drawn bottom short stayed open at slow with the plates near 0.8 V, so each
        transfer lost input charge.

@@ -100,42 +100,44 @@ the verdict is then SIGNOFF OPEN.
 
 ## 6. Results
 
-The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 413 µm) and every other block a
+The converter is on transistors with int1 drawn (layout/int1.py, 201 µm × 416 µm) and every other block a
 schematic with estimated wire loads. signoff/adc.toml simulates the extracted int1 (C only), and
 signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI2 is `.ci/run` in a clean clone of
-commit d20cdc9 with an empty HOME: SIGNOFF PASS for int1, and for adc every row met or pending except two
-misses of that commit, mended after it (the offset row, met, was still listed as pending, and the planted
-fault of the model stopped on a gain check where it should have failed the INL row). It took 6659 s.
-Run G is `signoff sim signoff/adc.toml BENCH --corner C` for the benches that the model and the logic's
-flow brought. Every figure below is the worst over the corners of its row unless the row says otherwise.
+commit d20cdc9 with an empty HOME, on the first ota1 (before the bottom short, ota1 and int1's CMFB phases
+were mended); it took 6659 s. Run I is `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run
+signoff/int1.toml` on the present int1 (CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps). A row
+marked CI2 was not rerun on the present int1 before its figures were written; the whole CI run checks
+every row. Every figure below is the worst
+over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
-| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI2 |
-| agree | ≤ 1 code | 1 code (0 at every typical input) | all | model and extracted, CI2 |
-| sndr | ≥ 74 dB | 71.5 dB (open); 73.4 dB at typical, 74.4 dB at slow | fast | model, CI2 |
-| inl | ≤ 1 LSB | 0.75 LSB | fast | model, CI2 |
-| power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI2 |
-| pin_short (project) | ≤ 1 µA | 0.112 µA | all | extracted, CI2 |
-| settling | ≤ 0.02 % | 0.0104 % | slow | extracted, CI2 |
-| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, CI2 |
-| boot_stress (project) | ≤ 1.32 V | 1.087 V | fast | extracted, CI2 |
-| boot_devices (project) | ≤ 1.32 V | 1.348 V (open) | fast | extracted, CI2 |
-| noise | ≤ 60 µV | 50.7 µV (kT/C 16.1 µV, ota1 48.1 µV with the conversion's weighting) | slow, 105 °C | CI2 |
-| offset | ±6 mV, mean ± 3σ of 10 samples | −2.54 mV to 5.12 mV | typical | extracted, CI2 |
-| pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.43 µA, 5.4 nA | fast | extracted, CI2 |
-| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0021 %, 3.42 mV | all | extracted, CI2 |
+| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI2, first ota1 |
+| agree | ≤ 1 code | 1 code (0 at every typical input) | all | model and extracted, CI2, first ota1 |
+| sndr | ≥ 74 dB | **73.7 dB** (open); 75.1 dB at typical, 76.1 dB at slow | fast | model on the extracted int1, I |
+| inl | ≤ 1 LSB | 0.59 LSB | fast | model on the extracted int1, I |
+| power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI2, first ota1 |
+| pin_short (project) | ≤ 1 µA | 0.112 µA | all | extracted, CI2, first ota1 |
+| settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0177 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0123 % with x1 ending near 0.13 V | slow | extracted, I |
+| int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, I |
+| boot_stress (project) | ≤ 1.32 V | 1.071 V | fast | extracted, I |
+| boot_devices (project) | ≤ 1.32 V | **1.341 V** (open) | fast | extracted, I |
+| noise | ≤ 60 µV | 34.5 µV, ota1's flicker from 3.7 Hz, with an ideal bias, CMFB, VCM and noiseless switches | slow, 105 °C | schematic .noise and kT/C, I |
+| offset | ±6 mV, mean ± 3σ of 10 samples | −1.67 mV to 3.45 mV | typical | extracted, I |
+| offset_phi2 (project) | ±6 mV, mean ± 3σ of 40 samples | −3.07 mV to 2.73 mV | typical | extracted, I |
+| pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.47 µA, 5.3 nA | fast | extracted, I |
+| wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0007 %, 0.51 mV | all | extracted, I |
 | bias_start | ≤ 1 % | 0.032 % | all | CI2 |
-| ota1_pm, ota1_cm_pm, ota1_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.0° (open), 105.5°, 46.6° | all | extracted, CI2 |
+| ota1_pm, ota1_cm_pm, ota1_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 62.1°, 81.0°, 62.1° | fast | extracted, I |
 | ota2_pm, ota2_cm_pm, ota2_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.8° (open), 123.6°, 47.3° | all | extracted, CI2 |
-| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | CI2 |
+| int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | extracted, I |
 | flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | CI2 |
 | phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI2 |
 | logic_sequence, logic_bench, logic_reset | 0 failures, 0, 0 unknown bits | 0, 0, 0 | typical | RTL, model with ideal parameters, CI2 |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, CI2 |
-| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.99 mV to 43.03 mV | all | extracted, CI2 |
+| int1_step (int1.toml) | 39 mV to 47.6 mV | 42.58 mV | all | extracted, I |
 
-int1 passes DRC on one thread with the kit's deck and LVS (125 devices, 31 ports), and its planted fault
+int1 passes DRC on one thread with the kit's deck and LVS (134 devices, 31 ports, run I), and its planted fault
 (a Cin unit moved onto the Cu bottom) is caught by LVS. Antenna and density rules were not run. The
 crossing runs are in doc/crossings.md.
 
@@ -167,5 +169,6 @@ The convert bench now also runs two block benches of the model (about 2.5 min) a
 Run CI2 took 6659 s (111 min), far over the 60 min aimed for and close to the 120 min at which a run
 fails: its 15 conversions and three more at vin = 0 for the row pin_short took about 38 min a round
 with the other benches sharing the cores, and the planted fault of the model reran the model bench at
-every corner. pin_short now takes the conversions of convert_corners, which removes those three, but
-no whole CI run has measured the time since.
+every corner. pin_short now takes the conversions of convert_corners, which removes those three. The
+CI run on landing commit 2e22463 took 6638 s (111 min). Bench settle now takes 24.2 µs of transient
+for its eighteen transfers (about 20 min of one core at slow, 8 min before).

@@ -20,9 +20,8 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 
 | Run | Command |
 |---|---|
-| CI2 | `.ci/run` in a clean clone of commit d20cdc9 with an empty HOME |
-| G | `signoff sim signoff/adc.toml model --corner C` and `... wake --corner typical`, the model fed by its block benches on the extracted int1, with the first ota1; CI2 gives the same SNDR and INL |
-| H | `signoff sim signoff/adc.toml BENCH --corner C` on the redrawn int1 with the second ota1 (settle, ota1_loop, noise, offset_phi2, wake, stress, pd and a conversion at slow with the input common mode at 0.8 V) |
+| CI2 | `.ci/run` in a clean clone of commit d20cdc9 with an empty HOME, on the first ota1 |
+| I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on the present int1: its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
 
 ## 2. Pins
 
@@ -76,25 +75,25 @@ The converter gives the figures below. A limit is the specification's, and a fig
 
 | Parameter | Limit | Typical | Slow | Fast | Source, run |
 |---|---|---|---|---|---|
-| SNDR, 64 periods, 0.45 V sine | ≥ 74 dB | **73.4 dB** | 74.4 dB | **71.5 dB** | model, G |
-| ENOB, referred to a 0.5 V sine | | 12.06 | 12.21 | 11.73 | model, G |
-| INL at 12 bits over ±0.45 V | ≤ 1 LSB | 0.50 LSB | 0.43 LSB | 0.75 LSB | model, G |
-| DNL at 12 bits, smoothed | | 0.27 LSB | 0.19 LSB | 0.24 LSB | model, G |
-| Gain error, 64 periods | | 0.33 % | 0.34 % | 0.52 % | model, G |
-| Offset, nominal devices | | 0.77 mV | 0.68 mV | 0.83 mV | model, G |
-| Input-referred noise, 64 periods, flicker from 10 Hz, first ota1 | | 45.1 µV | 39.9 µV | 50.6 µV | schematic .noise and kT/C, G |
-| Input-referred noise, slow 105 °C, flicker from 3.7 Hz | ≤ 60 µV | | 34.4 µV | | schematic .noise and kT/C, an estimate, H |
-| 16-period resolution, rms | | 0.30 codes, 9.20 bits | 0.29 codes, 9.21 bits | 0.30 codes, 9.20 bits | model, G |
-| Offset, mean ± 3σ, 10 mismatch samples, first ota1 | ±6 mV | −2.54 mV to 5.12 mV | | | extracted, CI2 |
-| ota1 offset in φ2 referred to the input, mean ± 3σ, 40 mismatch samples | ±6 mV | −3.54 mV to 3.40 mV | | | extracted, H |
-| 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI2 |
-| Model against transistors, 16-period code | ≤ 1 code | 0 codes | 1 code | 1 code | model and extracted, CI2 |
-| Active power | ≤ 1.0 mW | 0.459 mW | | | extracted, CI2 |
-| Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.43 µA | extracted, CI2 |
-| Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.0021 % worst | | | extracted, CI2 |
-| Wake-up, OTA output CM error against its final value at 2 µs | ≤ 5 mV | 3.42 mV worst, first ota1 | | | extracted, CI2 |
-| First-integrator settling, largest error from 50 ns to the end of φ2, common mode 0.25 V, 0.55 V, 0.8 V | ≤ 0.02 % | | 0.0165 %, 0.0187 %, **0.0233 %** | | extracted, H |
-| ota1 phase margin, worst configuration | ≥ 60° | 70.8° | 72.6° | 65.7° | extracted, H |
+| SNDR, 64 periods, 0.45 V sine | ≥ 74 dB | 75.1 dB | 76.1 dB | **73.7 dB** | model, I |
+| ENOB, referred to a 0.5 V sine | | 12.33 | 12.50 | 12.10 | model, I |
+| INL at 12 bits over ±0.45 V | ≤ 1 LSB | 0.47 LSB | 0.37 LSB | 0.59 LSB | model, I |
+| DNL at 12 bits, smoothed | | 0.21 LSB | 0.16 LSB | 0.24 LSB | model, I |
+| Gain error, 64 periods | | 0.43 % | 0.39 % | 0.43 % | model, I |
+| Offset, nominal devices | | 0.62 mV | 0.62 mV | 0.54 mV | model, I |
+| Input-referred noise, 64 periods, flicker from 3.7 Hz | | 30.8 µV | 27.2 µV | 34.8 µV | schematic .noise and kT/C, I |
+| Input-referred noise, slow 105 °C, flicker from 3.7 Hz | ≤ 60 µV | | 34.5 µV | | schematic .noise and kT/C, an estimate, I |
+| 16-period resolution, rms | | 0.29 codes, 9.22 bits | 0.29 codes, 9.22 bits | 0.29 codes, 9.21 bits | model, I |
+| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −1.67 mV to 3.45 mV | | | extracted, I |
+| ota1 offset in φ2 referred to the input, mean ± 3σ, 40 mismatch samples | ±6 mV | −3.07 mV to 2.73 mV | | | extracted, I |
+| 16-period code against the ideal transfer, first ota1 | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI2 |
+| Model against transistors, 16-period code, first ota1 | ≤ 1 code | 0 codes | 1 code | 1 code | model and extracted, CI2 |
+| Active power, first ota1 | ≤ 1.0 mW | 0.459 mW | | | extracted, CI2 |
+| Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.47 µA | extracted, I |
+| Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.00067 % | 0.00035 % | 0.00070 % | extracted, I |
+| Wake-up, OTA output CM error against its final value at 2 µs | ≤ 5 mV | 0.019 mV | 0.049 mV | 0.51 mV | extracted, I |
+| First-integrator settling, largest error from 50 ns to the end of φ2, both signs, common modes 0.25 V, 0.55 V and 0.8 V, steps ending at x1 = 0.13 V, 0.30 V and 0.34 V | ≤ 0.02 % | | 0.0123 %, 0.0170 %, 0.0177 % | | extracted, I |
+| ota1 phase margin, worst configuration | ≥ 60° | 71.4° | 76.0° | 62.1° | extracted, I |
 | ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI2 |
 
 The noise row is an estimate, and it takes parts of the network as ideal. It is the .noise of ota1
@@ -104,10 +103,10 @@ behind the SNDR figure), plus the kT/C of both phases. The bias cell, the CMFB a
 the whole int1 are not in it, so the margin to the limit is smaller than the figure suggests.
 
 The model's SNDR holds the quantization of the loop, ota1's finite and level-dependent gain, the
-settling of both paths and the seeded noise of the noise bench. ota1's gain of 687 V/V (57 dB) at
-typical, 563 V/V at fast and falling to 120 V/V at 0.4 V of output there, below the 70 dB of the plan,
-and the noise of 45 µV to 51 µV, against 35 µV in the plan, put it 0.6 dB under the limit at typical
-and 2.5 dB under at fast (doc/failures/model-sndr.md).
+settling of both paths and the seeded noise of the noise bench. ota1's gain of 702 V/V (57 dB) at
+typical and 560 V/V at fast, falling to 251 V/V at 0.4 V of output there, below the 70 dB of the plan,
+with the noise of 27 µV to 35 µV, put it 1.1 dB over the limit at typical and 0.3 dB under at fast
+(run I; doc/failures/model-sndr.md).
 
 ## 6. Linearity
 
@@ -120,7 +119,7 @@ The bow follows ota1's finite gain, which makes the first integrator leak.
 ## 7. Spectrum and noise
 
 The SNDR comes from 4096 back-to-back 64-period conversions of a coherent 0.45 V sine (67 cycles in the
-record) with the model's noise on and seed 1. The second and third harmonics sit near −83 dB and −80 dB.
+record) with the model's noise on and seed 1. The second and third harmonics sit near −85 dB and −80 dB.
 
 ![Output spectrum of the model at typical](spectrum.png)
 
@@ -130,17 +129,18 @@ The histogram shows 1000 conversions of 0 V with the noise on.
 
 ## 8. Power and wake-up
 
-The macro draws 0.46 mW while converting at typical and 2.4 µA of leakage in power-down at fast. After
-PD falls, the bias settles within 1 % and both OTA output common modes within 5 mV of their final values
-in 2 µs, with the clock running and the integrators in reset (1.4 mV at slow, 0.8 mV at fast, run H). The
-switched-capacitor CMFB leaves those final values off VCM: 2 µs after PD falls, ota1's output common
-mode sits 26 mV and ota2's 24 mV under VCM at fast, and 2 mV and 9 mV at slow (run H).
+The macro drew 0.46 mW while converting at typical with the first ota1 (CI2) and draws 2.5 µA of
+leakage in power-down at fast (run I). After PD falls, the bias settles within 1 % and both OTA output
+common modes within 5 mV of their final values in 2 µs, with the clock running and the integrators in
+reset (0.05 mV at slow, 0.51 mV at fast, run I). The switched-capacitor CMFB leaves those final values
+off VCM: 2 µs after PD falls, ota1's output common mode sits 21 mV and ota2's 23 mV under VCM at fast,
+and 3 mV and 8 mV at slow (run I).
 
 ![Wake-up from power-down](wakeup.png)
 
 ## 9. Layout
 
-The first integrator is drawn by layout/int1.py (201 µm × 413 µm): ota1 and its CMFB, the bootstrapped
+The first integrator is drawn by layout/int1.py (201 µm × 416 µm): ota1 and its CMFB, the bootstrapped
 and plain switches, and a common-centroid cap_cmim array of Cin, Cu and CI1 for both sides with a ring
 of dummies. It passes the kit's DRC on one thread and LVS (125 devices, 31 ports), and every transistor
 bench simulates its C-only extraction. The other blocks are schematics with estimated wire loads.
@@ -151,4 +151,4 @@ bench simulates its C-only extraction. The other blocks are schematics with esti
 
 doc/plots.py draws every plot of this datasheet except the layout, from the parameter file that a run of
 the model bench writes (model.params) and the waveforms that a run of the wake bench writes
-(wake_wave.txt). The plots above come from run G at typical.
+(wake_wave.txt). The plots above come from run I at typical.

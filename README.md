@@ -105,19 +105,20 @@ schematic with estimated wire loads. signoff/adc.toml simulates the extracted in
 signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI2 is `.ci/run` in a clean clone of
 commit d20cdc9 with an empty HOME, on the first ota1 (before the bottom short, ota1 and int1's CMFB phases
 were mended); it took 6659 s. Run I is `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run
-signoff/int1.toml` on the present int1 (CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps). A row
-marked CI2 was not rerun on the present int1 before its figures were written; the whole CI run checks
-every row. Every figure below is the worst
+signoff/int1.toml` on the present int1 (CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps). Run CI4
+is `.ci/run` in a clean clone of commit 715e37e, the present design, with an empty HOME: SIGNOFF PASS for
+int1, and for adc SIGNOFF FAIL on one row not listed then, pin_short, which is now in signoff/pending;
+every other row was met or pending, with the figures of run I. It took 6509 s. Every figure below is the worst
 over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
-| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 1.5 codes (15 conversions) | typical, all | extracted, CI2, first ota1 |
-| agree | ≤ 1 code | 1 code (0 at every typical input) | all | model and extracted, CI2, first ota1 |
+| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 0.5 codes (15 conversions) | typical, all | extracted, CI4 |
+| agree | ≤ 1 code | 1 code | all | model and extracted, CI4 |
 | sndr | ≥ 74 dB | **73.7 dB** (open); 75.1 dB at typical, 76.1 dB at slow | fast | model on the extracted int1, I |
 | inl | ≤ 1 LSB | 0.59 LSB | fast | model on the extracted int1, I |
-| power | ≤ 1.0 mW | 0.459 mW | typical | extracted, CI2, first ota1 |
-| pin_short (project) | ≤ 1 µA | 0.112 µA | all | extracted, CI2, first ota1 |
+| power | ≤ 1.0 mW | 0.507 mW | typical | extracted, CI4 |
+| pin_short (project) | ≤ 1 µA | **1.74 µA** (open), peak; the mean over the phase is 3 nA to 16 nA | fast | extracted, CI4 |
 | settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0177 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0123 % with x1 ending near 0.13 V | slow | extracted, I |
 | int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, I |
 | boot_stress (project) | ≤ 1.32 V | 1.071 V | fast | extracted, I |
@@ -127,14 +128,14 @@ over the corners of its row unless the row says otherwise.
 | offset_phi2 (project) | ±6 mV, mean ± 3σ of 40 samples | −3.07 mV to 2.73 mV | typical | extracted, I |
 | pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.47 µA, 5.3 nA | fast | extracted, I |
 | wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0007 %, 0.51 mV | all | extracted, I |
-| bias_start | ≤ 1 % | 0.032 % | all | CI2 |
+| bias_start | ≤ 1 % | 0.032 % | all | CI4 |
 | ota1_pm, ota1_cm_pm, ota1_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 62.1°, 81.0°, 62.1° | fast | extracted, I |
-| ota2_pm, ota2_cm_pm, ota2_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.8° (open), 123.6°, 47.3° | all | extracted, CI2 |
+| ota2_pm, ota2_cm_pm, ota2_reset_pm | ≥ 60°, ≥ 45°, ≥ 45° | 46.8° (open), 123.6°, 47.3° | all | extracted, CI4 |
 | int1_ron_vref (project) | ≤ 5 kΩ | 2.60 kΩ | slow | extracted, I |
-| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | CI2 |
-| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI2 |
-| logic_sequence, logic_bench, logic_reset | 0 failures, 0, 0 unknown bits | 0, 0, 0 | typical | RTL, model with ideal parameters, CI2 |
-| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, CI2 |
+| flash_decision, flash_threshold, flash_cm (project) | ≤ 50 ns, ≤ 12 mV, 0.2 V to 0.32 V | 2 ns, 1.25 mV, 0.26 V | slow | CI4 |
+| phase_gap, phase_width, enable_latch (project) | ≥ 2 ns, ≥ 55 ns, ≤ 100 mV | 2.34 ns, 56.7 ns, 0.11 mV | all | CI4 |
+| logic_sequence, logic_bench, logic_reset | 0 failures, 0, 0 unknown bits | 0, 0, 0 | typical | RTL, model with ideal parameters, CI4 |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | 56.98 ns (slow), 0.128 ns (fast), 0 | slow and fast Liberty | flow/run.sh, CI4 |
 | int1_step (int1.toml) | 39 mV to 47.6 mV | 42.58 mV | all | extracted, I |
 
 int1 passes DRC on one thread with the kit's deck and LVS (134 devices, 31 ports, run I), and its planted fault
@@ -170,5 +171,5 @@ Run CI2 took 6659 s (111 min), far over the 60 min aimed for and close to the 12
 fails: its 15 conversions and three more at vin = 0 for the row pin_short took about 38 min a round
 with the other benches sharing the cores, and the planted fault of the model reran the model bench at
 every corner. pin_short now takes the conversions of convert_corners, which removes those three. The
-CI run on landing commit 2e22463 took 6638 s (111 min). Bench settle now takes 24.2 µs of transient
-for its eighteen transfers (about 20 min of one core at slow, 8 min before).
+CI run on landing commit 2e22463 took 6638 s (111 min), and run CI4, with bench settle at 24.2 µs of
+transient for its eighteen transfers (about 20 min of one core at slow, 8 min before), 6509 s (108 min).

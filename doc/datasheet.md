@@ -20,7 +20,7 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 
 | Run | Command |
 |---|---|
-| CI2 | `.ci/run` in a clean clone of commit d20cdc9 with an empty HOME, on the first ota1 |
+| CI4 | `.ci/run` in a clean clone of commit 715e37e, the present design, with an empty HOME |
 | I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on the present int1: its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
 
 ## 2. Pins
@@ -86,15 +86,15 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | 16-period resolution, rms | | 0.29 codes, 9.22 bits | 0.29 codes, 9.22 bits | 0.29 codes, 9.21 bits | model, I |
 | Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −1.67 mV to 3.45 mV | | | extracted, I |
 | ota1 offset in φ2 referred to the input, mean ± 3σ, 40 mismatch samples | ±6 mV | −3.07 mV to 2.73 mV | | | extracted, I |
-| 16-period code against the ideal transfer, first ota1 | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 1.5 codes | 1.5 codes | extracted, CI2 |
-| Model against transistors, 16-period code, first ota1 | ≤ 1 code | 0 codes | 1 code | 1 code | model and extracted, CI2 |
-| Active power, first ota1 | ≤ 1.0 mW | 0.459 mW | | | extracted, CI2 |
+| 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 0.5 codes | 0.5 codes | extracted, CI4 |
+| Model against transistors, 16-period code | ≤ 1 code | 1 code worst of the 15 conversions | | | model and extracted, CI4 |
+| Active power | ≤ 1.0 mW | 0.507 mW | | | extracted, CI4 |
 | Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.47 µA | extracted, I |
 | Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.00067 % | 0.00035 % | 0.00070 % | extracted, I |
 | Wake-up, OTA output CM error against its final value at 2 µs | ≤ 5 mV | 0.019 mV | 0.049 mV | 0.51 mV | extracted, I |
 | First-integrator settling, largest error from 50 ns to the end of φ2, both signs, common modes 0.25 V, 0.55 V and 0.8 V, steps ending at x1 = 0.13 V, 0.30 V and 0.34 V | ≤ 0.02 % | | 0.0123 %, 0.0170 %, 0.0177 % | | extracted, I |
 | ota1 phase margin, worst configuration | ≥ 60° | 71.4° | 76.0° | 62.1° | extracted, I |
-| ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI2 |
+| ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI4 |
 
 The noise row is an estimate, and it takes parts of the network as ideal. It is the .noise of ota1
 alone in its φ2 network, with noiseless switches, an ideal 10 µA bias, an ideal CMFB and an ideal VCM,
@@ -129,8 +129,8 @@ The histogram shows 1000 conversions of 0 V with the noise on.
 
 ## 8. Power and wake-up
 
-The macro drew 0.46 mW while converting at typical with the first ota1 (CI2) and draws 2.5 µA of
-leakage in power-down at fast (run I). After PD falls, the bias settles within 1 % and both OTA output
+The macro draws 0.51 mW while converting at typical (CI4) and 2.5 µA of leakage in power-down at fast
+(run I). After PD falls, the bias settles within 1 % and both OTA output
 common modes within 5 mV of their final values in 2 µs, with the clock running and the integrators in
 reset (0.05 mV at slow, 0.51 mV at fast, run I). The switched-capacitor CMFB leaves those final values
 off VCM: 2 µs after PD falls, ota1's output common mode sits 21 mV and ota2's 23 mV under VCM at fast,

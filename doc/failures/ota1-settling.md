@@ -50,17 +50,16 @@ The summing nodes follow the output common mode through CI1, since nothing else 
 mode, so ota1's input common mode and its tail move with its output. The common mode then overshot:
 50 ns into φ2 the output common mode was still 12 mV over its final value, cmc 2.6 mV over, and both
 settled only over the next 150 ns. ota1's differential gain depends on both common modes once x1 is
-large: at slow, with x1 at 0.34 V, a DC sweep of ota1 alone gave −0.42 µV of summing-node voltage per
+large: at slow, with x1 at 0.34 V, a DC sweep of attempt 12's ota1 alone (schematic) gave −0.42 µV of summing-node voltage per
 mV of output common mode (x1n sits at 0.18 V, where m5n's output conductance rises) and −0.20 µV per mV
 of input common mode (the tail keeps about 0.22 V). That accounts for about half of the 17 µV to
-20 µV that the summing nodes still moved after 50 ns; the rest is the dynamic state of the output
-stage while the common mode is still moving.
+20 µV that the summing nodes still moved after 50 ns; the rest was not separated.
 
 The CMFB refreshed in φ2. Its refresh caps, as large as the sense caps, joined them at the start of φ2
-through transmission gates of up to 50 kΩ at slow, so their charge sharing came on top of the kick and
-lagged it by a few ns, which made the overshoot larger and slower: an ideal continuous CMFB in its place
-(cmc = vbc + k·(x1 common mode − VCM), k = 0.3) gave 0.017 % where the CMFB gave 0.059 %, and shrinking
-the refresh caps alone helped, while shrinking the sense caps alone did not (attempts 16 to 20).
+through transmission gates of up to 50 kΩ at slow, so their charge sharing came on top of the kick.
+Moving the refresh to φ1 took the error from 0.059 % to 0.029 % (attempt 22); an ideal continuous CMFB
+in its place (cmc = vbc + k·(x1 common mode − VCM), k = 0.3) gave 0.017 %, and shrinking the refresh
+caps alone helped, while shrinking the sense caps alone did not (attempts 16 to 20).
 
 ## 3. Attempts
 

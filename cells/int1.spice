@@ -13,10 +13,8 @@
 * inverting input
 xota   sumn  sump  x1p   x1n   cmc   ib1   vdda  vssa  pd    ota1
 * The CMFB refreshes in phi1, while ota1 only holds x1: its p1 port takes
-* phi2 and its p2 port phi1. Refreshed in phi2, the charge sharing of the
-* refresh caps through their switches came on top of the transfer's
-* common-mode kick and left ota1's output common mode settling 50 ns into
-* phi2 (doc/failures/ota1-settling.md).
+* phi2 and its p2 port phi1, so the charge sharing of its refresh caps stays
+* out of the transfer (doc/failures/ota1-settling.md).
 xcmfb  x1p   x1n   cmc   vcm   vbc   p2    p2b   p1    p1b   pd  vdda vssa cmfb_sc
 
 * ------------------------------------------------------------------------

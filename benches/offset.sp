@@ -130,7 +130,9 @@ xint2  vdda 0 x1p x1n x2p x2n vref vcm pd ib2 vbc p1 p1b p2 p2b
 
 .control
 save x1p x1n x2p x2n vref_src
-tran 0.2n 4.05u uic
+* A 0.5 ns step cap: against 0.2 ns it moved offset_mv by 0.0013 mV (1.2965 mV,
+* typical, sample 1) in 64 % of the time.
+tran 0.5n 4.05u uic
 let x1 = v(x1p)-v(x1n)
 let x2 = v(x2p)-v(x2n)
 

@@ -156,8 +156,8 @@ prints.
 
 ## 7. Simulation time
 
-A 16-period conversion of the whole macro (tmadc with the logic in d_cosim) simulates 19.9 µs of
-transient. With bootsw in place, one conversion at slow 0.45 V took 36.7 min while about ten
+A 16-period conversion of the whole macro (tmadc with the logic in d_cosim) simulates 19.4 µs of
+transient (19.9 µs up to run CI4). With bootsw in place, one conversion at slow 0.45 V took 36.7 min while about ten
 simulations shared the eight cores (`signoff sim signoff/adc.toml convert --corner slow --at vin=0.45`,
 schematic int1), and one at typical 0.45 V took 20 min with about six sharing them. No time on a quiet
 core was measured then. With the extracted int1 and the 156 fF input boot caps, one conversion at
@@ -173,3 +173,14 @@ with the other benches sharing the cores, and the planted fault of the model rer
 every corner. pin_short now takes the conversions of convert_corners, which removes those three. The
 CI run on landing commit 2e22463 took 6638 s (111 min), and run CI4, with bench settle at 24.2 µs of
 transient for its eighteen transfers (about 20 min of one core at slow, 8 min before), 6509 s (108 min).
+The landing CI of commit 1343a90 (the same design) did not end within its 7200 s, so the time is cut
+without touching a tolerance: the conversion ends 60 ns after the last figure it needs (VALID rises 19.2535 µs in at
+every corner), model_int1 caps its step at 0.25 ns instead of 0.1 ns (each x1 end moved by at most
+3.2 µV, 105 s against 194 s at slow) and offset at 0.5 ns instead of 0.2 ns
+(offset_mv moved by 0.0013 mV, 84 s against 131 s at typical, sample 1), both with six other
+simulations on the eight cores, and .ci/run runs the tests beside the sign-off.
+Two cuts were tried on one conversion at slow 0.2 V (three conversions and four smaller runs sharing
+the cores, 1260 s of analysis, 1079 s of it
+loading the devices) and not taken: the KLU solver (1135 s) and no step breakpoints (1175 s), each
+of which changes the numerical path on which a stop at a phase launch was met before
+(doc/failures/convert-timestep.md).

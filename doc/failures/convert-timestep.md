@@ -53,3 +53,8 @@ corners ran to their end.
 The weakness of ngspice stays, so a stop can still happen wherever a large step lands on a gate
 cascade outside the breakpoint window. Every stop met is recorded here with its corner, input and
 time.
+
+The KLU solver was tried once more on the present design, to save time, on one conversion at slow
+0.2 V: it ran to its end with the same code (656) in 1135 s of analysis against 1260 s with the
+default solver, 1079 s of which load the devices. It is not taken: it changes the numerical path of
+all fifteen conversions, on which a stop moved by KLU was met before, for 10 % of one bench.

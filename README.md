@@ -184,3 +184,8 @@ the cores, 1260 s of analysis, 1079 s of it
 loading the devices) and not taken: the KLU solver (1135 s) and no step breakpoints (1175 s), each
 of which changes the numerical path on which a stop at a phase launch was met before
 (doc/failures/convert-timestep.md).
+Run CI5 (`.ci/run` in a clean clone of commit ae88038, empty HOME) took 6668 s (111 min): 717
+CPU-minutes, the conversions 2028 s to 2157 s each, the model fault 1003 s at the tail. The machine
+ran the benches that this change does not touch about 20 % slower than in CI4 (ota1_loop at typical
+612 s against 484 s, ota2_loop 107 s against 78 s, phases 107 s against 80 s), so the two wall times
+do not compare directly; the run stays far over the 30 min aimed for and near the 120 min limit.

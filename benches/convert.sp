@@ -90,7 +90,7 @@ cl_busy busy 0 10f
 .control
 save v(valid) v(code_13) v(code_12) v(code_11) v(code_10) v(code_9) v(code_8) v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) i(vvdda) i(vvddd) i(vvref) v(vdda) v(vddd) v(vref)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(inp_src) v(inn_src) v(xdut.rst_int) i(vvinp) i(vvinn)
-* The run ends 19.4 us in: VALID rises 19.2535 us in at every corner (the logic counts clocks),
+* The run ends 19.4 us in: VALID rises 19.2535 us in at every corner of run CI4 (the logic counts clocks),
 * and the code and the pin-current window need 60 ns after it.
 tran 5n 19.4u uic
 

@@ -106,7 +106,7 @@ xdut   vdda 0 vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b
 
 .control
 save x1p x1n vref vinp_src vinn_src xdut.bp xdut.bn xdut.dp xdut.dn
-* A 0.25 ns step cap: against 0.1 ns it moved each x1 end by at most 3.2 uV, the
+* A 0.25 ns step cap: against 0.1 ns it moved each x1 end by at most 3.4 uV, the
 * phi1 settling errors by 1 % of themselves and ota1's 50 ns error by 0.7 %, at
 * slow on the extracted int1, in 54 % of the time.
 tran 0.25n 5.85u uic

@@ -108,23 +108,26 @@ were mended); it took 6659 s. Run I is `signoff sim signoff/adc.toml BENCH --cor
 signoff/int1.toml` on the present int1 (CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps). Run CI4
 is `.ci/run` in a clean clone of commit 715e37e, the present design, with an empty HOME: SIGNOFF PASS for
 int1, and for adc SIGNOFF FAIL on one row not listed then, pin_short, which is now in signoff/pending;
-every other row was met or pending, with the figures of run I. It took 6509 s. Every figure below is the worst
+every other row was met or pending, with the figures of run I. It took 6509 s. Run CI5 is `.ci/run` in a
+clean clone of commit ae88038 (the same design; the conversion run ends at 19.4 µs, model_int1 and offset
+take coarser step caps, section 7) with an empty HOME: SIGNOFF PASS for int1, SIGNOFF OPEN for adc, every
+row that fails listed in signoff/pending; it took 6668 s. Every figure below is the worst
 over the corners of its row unless the row says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
-| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 0.5 codes (15 conversions) | typical, all | extracted, CI4 |
-| agree | ≤ 1 code | 1 code | all | model and extracted, CI4 |
-| sndr | ≥ 74 dB | **73.7 dB** (open); 75.1 dB at typical, 76.1 dB at slow | fast | model on the extracted int1, I |
-| inl | ≤ 1 LSB | 0.59 LSB | fast | model on the extracted int1, I |
-| power | ≤ 1.0 mW | 0.507 mW | typical | extracted, CI4 |
-| pin_short (project) | ≤ 1 µA | **1.74 µA** (open), peak; the mean over the phase is 3 nA to 16 nA | fast | extracted, CI4 |
+| convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 0.5 codes (15 conversions) | typical, all | extracted, CI5 |
+| agree | ≤ 1 code | 1 code | all | model and extracted, CI5 |
+| sndr | ≥ 74 dB | **73.8 dB** (open); 75.0 dB at typical, 76.1 dB at slow | fast | model on the extracted int1, CI5 |
+| inl | ≤ 1 LSB | 0.61 LSB | fast | model on the extracted int1, CI5 |
+| power | ≤ 1.0 mW | 0.507 mW | typical | extracted, CI5 |
+| pin_short (project) | ≤ 1 µA | **1.74 µA** (open), peak; the mean over the phase is 3 nA to 16 nA | fast | extracted, CI5 |
 | settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0177 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0123 % with x1 ending near 0.13 V | slow | extracted, I |
 | int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, I |
 | boot_stress (project) | ≤ 1.32 V | 1.071 V | fast | extracted, I |
 | boot_devices (project) | ≤ 1.32 V | **1.341 V** (open) | fast | extracted, I |
 | noise | ≤ 60 µV | 34.5 µV, ota1's flicker from 3.7 Hz, with an ideal bias, CMFB, VCM and noiseless switches | slow, 105 °C | schematic .noise and kT/C, I |
-| offset | ±6 mV, mean ± 3σ of 10 samples | −1.67 mV to 3.45 mV | typical | extracted, I |
+| offset | ±6 mV, mean ± 3σ of 10 samples | −1.67 mV to 3.45 mV | typical | extracted, CI5 |
 | offset_phi2 (project) | ±6 mV, mean ± 3σ of 40 samples | −3.07 mV to 2.73 mV | typical | extracted, I |
 | pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.47 µA, 5.3 nA | fast | extracted, I |
 | wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0007 %, 0.51 mV | all | extracted, I |
@@ -174,15 +177,15 @@ every corner. pin_short now takes the conversions of convert_corners, which remo
 CI run on landing commit 2e22463 took 6638 s (111 min), and run CI4, with bench settle at 24.2 µs of
 transient for its eighteen transfers (about 20 min of one core at slow, 8 min before), 6509 s (108 min).
 The landing CI of commit 1343a90 (the same design) did not end within its 7200 s, so the time is cut
-without touching a tolerance: the conversion ends 60 ns after the last figure it needs (VALID rises 19.2535 µs in at
-every corner), model_int1 caps its step at 0.25 ns instead of 0.1 ns (each x1 end moved by at most
-3.2 µV, 105 s against 194 s at slow) and offset at 0.5 ns instead of 0.2 ns
-(offset_mv moved by 0.0013 mV, 84 s against 131 s at typical, sample 1), both with six other
-simulations on the eight cores, and .ci/run runs the tests beside the sign-off.
-Two cuts were tried on one conversion at slow 0.2 V (three conversions and four smaller runs sharing
-the cores, 1260 s of analysis, 1079 s of it
-loading the devices) and not taken: the KLU solver (1135 s) and no step breakpoints (1175 s), each
-of which changes the numerical path on which a stop at a phase launch was met before
+without touching a tolerance. Runs S are single ngspice runs of decks that run CI4 composed, each with
+one edit, with three conversions and four smaller runs sharing the eight cores. The conversion ends
+60 ns after the last figure it needs (VALID rises 19.2535 µs in at every corner of CI4). model_int1
+caps its step at 0.25 ns instead of 0.1 ns: each x1 end moved by at most 3.4 µV, in 105 s against
+194 s at slow (runs S). offset caps it at 0.5 ns instead of 0.2 ns: offset_mv moved by 0.0013 mV, in
+84 s against 131 s at typical, sample 1 (runs S). .ci/run runs the tests beside the sign-off. Two
+cuts were tried on one conversion at slow 0.2 V and not taken (runs S): the KLU solver, 1135 s of
+analysis against 1260 s (1079 s of which load the devices), and no step breakpoints, 1175 s; each
+changes the numerical path on which a stop at a phase launch was met before
 (doc/failures/convert-timestep.md).
 Run CI5 (`.ci/run` in a clean clone of commit ae88038, empty HOME) took 6668 s (111 min): 717
 CPU-minutes, the conversions 2028 s to 2157 s each, the model fault 1003 s at the tail. The machine

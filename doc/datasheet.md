@@ -21,6 +21,7 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 | Run | Command |
 |---|---|
 | CI4 | `.ci/run` in a clean clone of commit 715e37e, the present design, with an empty HOME |
+| CI5 | `.ci/run` in a clean clone of commit ae88038, the present design with the shorter conversion run and the step caps of model_int1 (0.25 ns) and offset (0.5 ns), with an empty HOME |
 | I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on the present int1: its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
 
 ## 2. Pins
@@ -75,20 +76,20 @@ The converter gives the figures below. A limit is the specification's, and a fig
 
 | Parameter | Limit | Typical | Slow | Fast | Source, run |
 |---|---|---|---|---|---|
-| SNDR, 64 periods, 0.45 V sine | ≥ 74 dB | 75.1 dB | 76.1 dB | **73.7 dB** | model, I |
-| ENOB, referred to a 0.5 V sine | | 12.33 | 12.50 | 12.10 | model, I |
-| INL at 12 bits over ±0.45 V | ≤ 1 LSB | 0.47 LSB | 0.37 LSB | 0.59 LSB | model, I |
-| DNL at 12 bits, smoothed | | 0.21 LSB | 0.16 LSB | 0.24 LSB | model, I |
-| Gain error, 64 periods | | 0.43 % | 0.39 % | 0.43 % | model, I |
-| Offset, nominal devices | | 0.62 mV | 0.62 mV | 0.54 mV | model, I |
+| SNDR, 64 periods, 0.45 V sine | ≥ 74 dB | 75.0 dB | 76.1 dB | **73.8 dB** | model, CI5 |
+| ENOB, referred to a 0.5 V sine | | 12.32 | 12.51 | 12.12 | model, CI5 |
+| INL at 12 bits over ±0.45 V | ≤ 1 LSB | 0.43 LSB | 0.37 LSB | 0.61 LSB | model, CI5 |
+| DNL at 12 bits, smoothed | | 0.21 LSB | 0.16 LSB | 0.26 LSB | model, CI5 |
+| Gain error, 64 periods | | 0.43 % | 0.39 % | 0.43 % | model, CI5 |
+| Offset, nominal devices | | 0.60 mV | 0.62 mV | 0.52 mV | model, CI5 |
 | Input-referred noise, 64 periods, flicker from 3.7 Hz | | 30.8 µV | 27.2 µV | 34.8 µV | schematic .noise and kT/C, I |
 | Input-referred noise, slow 105 °C, flicker from 3.7 Hz | ≤ 60 µV | | 34.5 µV | | schematic .noise and kT/C, an estimate, I |
-| 16-period resolution, rms | | 0.29 codes, 9.22 bits | 0.29 codes, 9.22 bits | 0.29 codes, 9.21 bits | model, I |
-| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −1.67 mV to 3.45 mV | | | extracted, I |
+| 16-period resolution, rms | | 0.29 codes, 9.21 bits | 0.29 codes, 9.22 bits | 0.29 codes, 9.21 bits | model, CI5 |
+| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −1.67 mV to 3.45 mV | | | extracted, CI5 |
 | ota1 offset in φ2 referred to the input, mean ± 3σ, 40 mismatch samples | ±6 mV | −3.07 mV to 2.73 mV | | | extracted, I |
-| 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 0.5 codes | 0.5 codes | extracted, CI4 |
-| Model against transistors, 16-period code | ≤ 1 code | 1 code worst of the 15 conversions | | | model and extracted, CI4 |
-| Active power | ≤ 1.0 mW | 0.507 mW | | | extracted, CI4 |
+| 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 0.5 codes | 0.5 codes | extracted, CI5 |
+| Model against transistors, 16-period code | ≤ 1 code | 1 code worst of the 15 conversions | | | model and extracted, CI5 |
+| Active power | ≤ 1.0 mW | 0.507 mW | | | extracted, CI5 |
 | Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.47 µA | extracted, I |
 | Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.00067 % | 0.00035 % | 0.00070 % | extracted, I |
 | Wake-up, OTA output CM error against its final value at 2 µs | ≤ 5 mV | 0.019 mV | 0.049 mV | 0.51 mV | extracted, I |
@@ -105,8 +106,8 @@ the whole int1 are not in it, so the margin to the limit is smaller than the fig
 The model's SNDR holds the quantization of the loop, ota1's finite and level-dependent gain, the
 settling of both paths and the seeded noise of the noise bench. ota1's gain of 702 V/V (57 dB) at
 typical and 560 V/V at fast, falling to 251 V/V at 0.4 V of output there, below the 70 dB of the plan,
-with the noise of 27 µV to 35 µV, put it 1.1 dB over the limit at typical and 0.3 dB under at fast
-(run I; doc/failures/model-sndr.md).
+with the noise of 27 µV to 35 µV, put it 1.0 dB over the limit at typical and 0.2 dB under at fast
+(run CI5; doc/failures/model-sndr.md).
 
 ## 6. Linearity
 
@@ -129,7 +130,7 @@ The histogram shows 1000 conversions of 0 V with the noise on.
 
 ## 8. Power and wake-up
 
-The macro draws 0.51 mW while converting at typical (CI4) and 2.5 µA of leakage in power-down at fast
+The macro draws 0.51 mW while converting at typical (CI5) and 2.5 µA of leakage in power-down at fast
 (run I). After PD falls, the bias settles within 1 % and both OTA output
 common modes within 5 mV of their final values in 2 µs, with the clock running and the integrators in
 reset (0.05 mV at slow, 0.51 mV at fast, run I). The switched-capacitor CMFB leaves those final values

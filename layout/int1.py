@@ -366,6 +366,8 @@ def clash(one, other, tracks):
         return net in NOISY or net.split(".")[0] in ("bsp", "bi", "bsn")
     if tracks == 2:
         return one in SUMMING and noisy(other) or noisy(one) and other in SUMMING
+    if tracks == 1 and (one in PINS) != (other in PINS):
+        return not {one, other} & {"vdda", "vssa"}
     if one in SUMMING or other in SUMMING:
         return one != other and not {one, other} & {"vdda", "vssa"}
     return tracks == 1 and (one in QUIET and noisy(other) or noisy(one) and other in QUIET)
@@ -658,6 +660,12 @@ PORTS = ("vdda vssa vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b tops top
 # array buses and the x of their trunks
 ARRAY_NETS = {"x1p": -3.0, "sump": -7.5, "tp": -12.75, "bp": -15.5, "dp": -18.0}
 ARRAY_NETS.update({net[:-1] + "n": RIGHT - x for net, x in ARRAY_NETS.items()})
+# The input pins run the whole height of the rows, so their trunks go last,
+# at mirrored x, with no other trunk within PIN_CLEAR. Beside the trunk of
+# ota1's first-stage output, 0.9 um away, vinn took 6.7 fF from it and
+# vinp none, and the transfer's swing of d1n drove the pins' differential
+# current over 1 uA.
+PINS, PIN_CLEAR = ("vinp", "vinn"), 3.0
 
 
 def width(row):
@@ -732,17 +740,32 @@ def trunks():
     for c, net, x, y, _ in STUBS:
         spread.setdefault(net, {}).setdefault(c, []).append(x)
     place_caps(spread, [x for xs in TRUNKS.values() for x in xs])
-    wanted = [net for net, byc in spread.items() if (len(byc) > 1 or net in PORTS) and net not in TRUNKS]
+    wanted = [net for net, byc in spread.items()
+              if (len(byc) > 1 or net in PORTS) and net not in TRUNKS and net not in PINS]
     taken = [x for xs in TRUNKS.values() for x in xs]
     for net in wanted:
         xs = [x for v in spread[net].values() for x in v]
         spread[net] = sum(xs) / len(xs)
     for net in sorted(wanted, key=lambda n: spread[n]):
         TRUNKS[net] = [free(snap(spread[net]), taken)]
+    pin_trunks(spread, taken)
     for net in PORTS:
         if net not in TRUNKS:
             # a port that int1 leaves open gets a stub beside its partner
             TRUNKS[net] = [free(TRUNKS[net[:-2]][0], taken)]
+
+
+def pin_trunks(spread, taken):
+    """vinp and vinn at the mirrored pair of x nearest their stubs, PIN_CLEAR from every trunk."""
+    xs = [x for v in spread["vinp"].values() for x in v] + [RIGHT - x for v in spread["vinn"].values() for x in v]
+    want, step = snap(sum(xs) / len(xs)), 0.0
+    while True:
+        for x in (want + step, want - step):
+            if all(abs(x - t) >= PIN_CLEAR and abs(RIGHT - x - t) >= PIN_CLEAR for t in taken):
+                TRUNKS["vinp"], TRUNKS["vinn"] = [x], [RIGHT - x]
+                taken += [x, RIGHT - x]
+                return
+        step += 0.05
 
 
 # ---------------------------------------------------------------------------

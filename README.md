@@ -105,14 +105,18 @@ schematic with estimated wire loads. signoff/adc.toml simulates the extracted in
 signoff/int1.toml runs its DRC, LVS, extraction and one row. Run CI2 is `.ci/run` in a clean clone of
 commit d20cdc9 with an empty HOME, on the first ota1 (before the bottom short, ota1 and int1's CMFB phases
 were mended); it took 6659 s. Run I is `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run
-signoff/int1.toml` on the present int1 (CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps). Run CI4
-is `.ci/run` in a clean clone of commit 715e37e, the present design, with an empty HOME: SIGNOFF PASS for
+signoff/int1.toml` on the redesigned int1 (CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps). Run CI4
+is `.ci/run` in a clean clone of commit 715e37e, the design of run I, with an empty HOME: SIGNOFF PASS for
 int1, and for adc SIGNOFF FAIL on one row not listed then, pin_short, which is now in signoff/pending;
 every other row was met or pending, with the figures of run I. It took 6509 s. Run CI5 is `.ci/run` in a
 clean clone of commit ae88038 (the same design; the conversion run ends at 19.4 µs, model_int1 and offset
 take coarser step caps, section 7) with an empty HOME: SIGNOFF PASS for int1, SIGNOFF OPEN for adc, every
-row that fails listed in signoff/pending; it took 6668 s. Every figure below is the worst
-over the corners of its row unless the row says otherwise.
+row that fails listed in signoff/pending; it took 6668 s. Run P is `signoff sim signoff/adc.toml BENCH
+--corner C` and `signoff run signoff/int1.toml` after the input-pin trunks of int1 were moved away from
+ota1's first stage (doc/failures/pin-short-trunk.md), the present drawing; runs I, CI4 and CI5 were made
+on the drawing before, which differs only in the wiring of the two pins and of the rails in the two
+channels under the array. Every figure below is the worst over the corners of its row unless the row
+says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
@@ -121,13 +125,13 @@ over the corners of its row unless the row says otherwise.
 | sndr | ≥ 74 dB | **73.8 dB** (open); 75.0 dB at typical, 76.1 dB at slow | fast | model on the extracted int1, CI5 |
 | inl | ≤ 1 LSB | 0.61 LSB | fast | model on the extracted int1, CI5 |
 | power | ≤ 1.0 mW | 0.507 mW | typical | extracted, CI5 |
-| pin_short (project) | ≤ 1 µA | **1.74 µA** (open), peak; the mean over the phase is 3 nA to 16 nA | fast | extracted, CI5 |
-| settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0177 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0123 % with x1 ending near 0.13 V | slow | extracted, I |
+| pin_short (project) | ≤ 1 µA | 0.409 µA at slow with vin −0.45 V, 0.117 µA at fast with vin −0.15 V, peak (two of the 15 conversions of the row) | slow, fast | extracted, P |
+| settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0181 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0124 % with x1 ending near 0.13 V | slow | extracted, P |
 | int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, I |
 | boot_stress (project) | ≤ 1.32 V | 1.071 V | fast | extracted, I |
 | boot_devices (project) | ≤ 1.32 V | **1.341 V** (open) | fast | extracted, I |
 | noise | ≤ 60 µV | 34.5 µV, ota1's flicker from 3.7 Hz, with an ideal bias, CMFB, VCM and noiseless switches | slow, 105 °C | schematic .noise and kT/C, I |
-| offset | ±6 mV, mean ± 3σ of 10 samples | −1.67 mV to 3.45 mV | typical | extracted, CI5 |
+| offset | ±6 mV, mean ± 3σ of 10 samples | −1.90 mV to 3.71 mV | typical | extracted, P |
 | offset_phi2 (project) | ±6 mV, mean ± 3σ of 40 samples | −3.07 mV to 2.73 mV | typical | extracted, I |
 | pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.47 µA, 5.3 nA | fast | extracted, I |
 | wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0007 %, 0.51 mV | all | extracted, I |

@@ -20,9 +20,10 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 
 | Run | Command |
 |---|---|
-| CI4 | `.ci/run` in a clean clone of commit 715e37e, the present design, with an empty HOME |
-| CI5 | `.ci/run` in a clean clone of commit ae88038, the present design with the shorter conversion run and the step caps of model_int1 (0.25 ns) and offset (0.5 ns), with an empty HOME |
-| I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on the present int1: its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
+| CI4 | `.ci/run` in a clean clone of commit 715e37e, the design of run I, with an empty HOME |
+| CI5 | `.ci/run` in a clean clone of commit ae88038, the design of run I with the shorter conversion run and the step caps of model_int1 (0.25 ns) and offset (0.5 ns), with an empty HOME |
+| I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on int1 with its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
+| P | the same commands on the present drawing, whose input-pin trunks and rails keep away from ota1's first stage (settle at slow, offset at typical, convert at slow and fast); I, CI4 and CI5 ran on the drawing before, which differs only in that wiring |
 
 ## 2. Pins
 
@@ -85,7 +86,7 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | Input-referred noise, 64 periods, flicker from 3.7 Hz | | 30.8 µV | 27.2 µV | 34.8 µV | schematic .noise and kT/C, I |
 | Input-referred noise, slow 105 °C, flicker from 3.7 Hz | ≤ 60 µV | | 34.5 µV | | schematic .noise and kT/C, an estimate, I |
 | 16-period resolution, rms | | 0.29 codes, 9.21 bits | 0.29 codes, 9.22 bits | 0.29 codes, 9.21 bits | model, CI5 |
-| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −1.67 mV to 3.45 mV | | | extracted, CI5 |
+| Offset, mean ± 3σ, 10 mismatch samples | ±6 mV | −1.90 mV to 3.71 mV | | | extracted, P |
 | ota1 offset in φ2 referred to the input, mean ± 3σ, 40 mismatch samples | ±6 mV | −3.07 mV to 2.73 mV | | | extracted, I |
 | 16-period code against the ideal transfer | ≤ 4 (typical), ≤ 6 codes | 0.5 codes | 0.5 codes | 0.5 codes | extracted, CI5 |
 | Model against transistors, 16-period code | ≤ 1 code | 1 code worst of the 15 conversions | | | model and extracted, CI5 |
@@ -93,7 +94,7 @@ The converter gives the figures below. A limit is the specification's, and a fig
 | Power-down current, VDDA and VREF | ≤ 5 µA | | | 2.47 µA | extracted, I |
 | Wake-up, bias error 2 µs after PD falls | ≤ 1 % | 0.00067 % | 0.00035 % | 0.00070 % | extracted, I |
 | Wake-up, OTA output CM error against its final value at 2 µs | ≤ 5 mV | 0.019 mV | 0.049 mV | 0.51 mV | extracted, I |
-| First-integrator settling, largest error from 50 ns to the end of φ2, both signs, common modes 0.25 V, 0.55 V and 0.8 V, steps ending at x1 = 0.13 V, 0.30 V and 0.34 V | ≤ 0.02 % | | 0.0123 %, 0.0170 %, 0.0177 % | | extracted, I |
+| First-integrator settling, largest error from 50 ns to the end of φ2, both signs, common modes 0.25 V, 0.55 V and 0.8 V, steps ending at x1 = 0.13 V, 0.30 V and 0.34 V | ≤ 0.02 % | | 0.0124 %, 0.0171 %, 0.0181 % | | extracted, P |
 | ota1 phase margin, worst configuration | ≥ 60° | 71.4° | 76.0° | 62.1° | extracted, I |
 | ota2 phase margin | ≥ 60° | **51.3°** | **57.0°** | **46.8°** | schematic, CI4 |
 

@@ -52,7 +52,9 @@ rails of a net. A rail of a quiet net (summing nodes, tops, cmc, the CMFB refres
 bias) never runs on the track beside a rail of a gate line or a switched node. The summing nodes and
 tops have only supplies beside them and no switched rail two tracks away, and the two halves of a
 pair (sump and sumn, tp and tn, d1p and d1n and so on) share one track, so their stubs are equally
-long.
+long. The input pins run the whole height of the rows to the bottom edge, so their trunks are placed
+last, at a mirrored pair of x at least 3 µm from every other trunk, and their rails have only supplies
+on the tracks beside them (doc/failures/pin-short-trunk.md).
 
 The Miller capacitors sit over the sides of the transistor rows, on the x1 trunks, and the boot
 capacitors over their switches. The boot caps of the input switches and the bottom short are 10.15 µm a side (156 fF), because
@@ -63,14 +65,14 @@ the bottom edge with its label there.
 
 ## 4. Results
 
-The run of `signoff run signoff/int1.toml` on the present drawing (run I in the README's results) gave
+The run of `signoff run signoff/int1.toml` on the present drawing (run P in the README's results) gave
 the results below.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck, one thread | no violation |
 | LVS | 134 devices and 31 ports match |
-| Extraction | 3240 fF of wiring |
+| Extraction | 3235 fF of wiring |
 | int1_step.step_mv, 39 mV to 47.6 mV | 42.58 mV, the figure over typical, slow and fast |
 | Planted fault (`layout/faults/swapped_unit.patch`) | caught by LVS |
 
@@ -80,10 +82,11 @@ The extracted capacitance of the signal nets, in fF to every other net, is liste
 |---|---|---|
 | sum | 314 | 309 |
 | t | 80 | 81 |
-| b | 153 | 129 |
-| d | 187 | 176 |
+| b | 153 | 128 |
+| d | 187 | 177 |
 | x1 | 582 | 569 |
-| d1 (ota1) | 93 | 87 |
+| d1 (ota1) | 92 | 82 |
+| vin | 13 | 18 |
 
 Bench settle at slow holds the transfer error from 50 ns to the end of φ2 on this extraction. Its
 figure moves with ota1's common-mode balance, m5, the Miller caps and the phase in which the CMFB

@@ -115,17 +115,19 @@ row that fails listed in signoff/pending; it took 6668 s. Run P is `signoff sim 
 --corner C` and `signoff run signoff/int1.toml` after the input-pin trunks of int1 were moved away from
 ota1's first stage (doc/failures/pin-short-trunk.md), the present drawing; runs I, CI4 and CI5 were made
 on the drawing before, which differs only in the wiring of the two pins and of the rails in the two
-channels under the array. Every figure below is the worst over the corners of its row unless the row
+channels under the array. Run CI6 is `.ci/run` in a clean clone of commit 5fdaad9, the present drawing,
+with an empty HOME: SIGNOFF PASS for int1, SIGNOFF OPEN for adc (45 of 48 rows met, the three others
+listed in signoff/pending); it took 6558 s. Every figure below is the worst over the corners of its row unless the row
 says otherwise.
 
 | Row | Limit | Figure | Corner | View, run |
 |---|---|---|---|---|
 | convert_typical, convert_corners | ≤ 4, ≤ 6 codes | 0.5 codes, 0.5 codes (15 conversions) | typical, all | extracted, CI5 |
 | agree | ≤ 1 code | 1 code | all | model and extracted, CI5 |
-| sndr | ≥ 74 dB | **73.8 dB** (open); 75.0 dB at typical, 76.1 dB at slow | fast | model on the extracted int1, CI5 |
-| inl | ≤ 1 LSB | 0.61 LSB | fast | model on the extracted int1, CI5 |
+| sndr | ≥ 74 dB | **73.6 dB** (open); 75.0 dB at typical, 75.9 dB at slow | fast | model on the extracted int1, CI6 |
+| inl | ≤ 1 LSB | 0.61 LSB | fast | model on the extracted int1, CI6 |
 | power | ≤ 1.0 mW | 0.507 mW | typical | extracted, CI5 |
-| pin_short (project) | ≤ 1 µA | 0.409 µA at slow with vin −0.45 V, 0.117 µA at fast with vin −0.15 V, peak (two of the 15 conversions of the row) | slow, fast | extracted, P |
+| pin_short (project) | ≤ 1 µA | 0.409 µA at slow with vin −0.45 V, peak; 0.172 µA at typical, 0.119 µA at fast | slow | extracted, CI6 |
 | settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0181 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0124 % with x1 ending near 0.13 V | slow | extracted, P |
 | int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, I |
 | boot_stress (project) | ≤ 1.32 V | 1.071 V | fast | extracted, I |

@@ -24,6 +24,7 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 | CI5 | `.ci/run` in a clean clone of commit ae88038, the design of run I with the shorter conversion run and the step caps of model_int1 (0.25 ns) and offset (0.5 ns), with an empty HOME |
 | I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on int1 with its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
 | P | the same commands on the present drawing, whose input-pin trunks and rails keep away from ota1's first stage (settle at slow, offset at typical, convert at slow and fast); I, CI4 and CI5 ran on the drawing before, which differs only in that wiring |
+| CI6 | `.ci/run` in a clean clone of commit 5fdaad9, the present drawing, with an empty HOME |
 
 ## 2. Pins
 
@@ -77,9 +78,9 @@ The converter gives the figures below. A limit is the specification's, and a fig
 
 | Parameter | Limit | Typical | Slow | Fast | Source, run |
 |---|---|---|---|---|---|
-| SNDR, 64 periods, 0.45 V sine | ≥ 74 dB | 75.0 dB | 76.1 dB | **73.8 dB** | model, CI5 |
+| SNDR, 64 periods, 0.45 V sine | ≥ 74 dB | 75.0 dB | 75.9 dB | **73.6 dB** | model, CI6 |
 | ENOB, referred to a 0.5 V sine | | 12.32 | 12.51 | 12.12 | model, CI5 |
-| INL at 12 bits over ±0.45 V | ≤ 1 LSB | 0.43 LSB | 0.37 LSB | 0.61 LSB | model, CI5 |
+| INL at 12 bits over ±0.45 V | ≤ 1 LSB | 0.47 LSB | 0.39 LSB | 0.61 LSB | model, CI6 |
 | DNL at 12 bits, smoothed | | 0.21 LSB | 0.16 LSB | 0.26 LSB | model, CI5 |
 | Gain error, 64 periods | | 0.43 % | 0.39 % | 0.43 % | model, CI5 |
 | Offset, nominal devices | | 0.60 mV | 0.62 mV | 0.52 mV | model, CI5 |
@@ -107,8 +108,8 @@ the whole int1 are not in it, so the margin to the limit is smaller than the fig
 The model's SNDR holds the quantization of the loop, ota1's finite and level-dependent gain, the
 settling of both paths and the seeded noise of the noise bench. ota1's gain of 702 V/V (57 dB) at
 typical and 560 V/V at fast, falling to 251 V/V at 0.4 V of output there, below the 70 dB of the plan,
-with the noise of 27 µV to 35 µV, put it 1.0 dB over the limit at typical and 0.2 dB under at fast
-(run CI5; doc/failures/model-sndr.md).
+with the noise of 27 µV to 35 µV (gains from run CI5), put it 1.0 dB over the limit at typical and
+0.4 dB under at fast (run CI6; doc/failures/model-sndr.md).
 
 ## 6. Linearity
 

@@ -661,10 +661,9 @@ PORTS = ("vdda vssa vinp vinn vref vcm x1p x1n pd ib1 vbc p1 p1b p2 p2b tops top
 ARRAY_NETS = {"x1p": -3.0, "sump": -7.5, "tp": -12.75, "bp": -15.5, "dp": -18.0}
 ARRAY_NETS.update({net[:-1] + "n": RIGHT - x for net, x in ARRAY_NETS.items()})
 # The input pins run the whole height of the rows, so their trunks go last,
-# at mirrored x, with no other trunk within PIN_CLEAR. Beside the trunk of
-# ota1's first-stage output, 0.9 um away, vinn took 6.7 fF from it and
-# vinp none, and the transfer's swing of d1n drove the pins' differential
-# current over 1 uA.
+# at mirrored x, with no other trunk within PIN_CLEAR. Where the router put
+# them, vinn took 0.43 fF from the phase line p2b and vinp none, and p2b's
+# edge at the end of phi2 drove the pins' differential current to 1.7 uA.
 PINS, PIN_CLEAR = ("vinp", "vinn"), 3.0
 
 
@@ -753,19 +752,22 @@ def trunks():
         if net not in TRUNKS:
             # a port that int1 leaves open gets a stub beside its partner
             TRUNKS[net] = [free(TRUNKS[net[:-2]][0], taken)]
+    near = [net for net, xs in TRUNKS.items() if net not in PINS for x in xs for pin in PINS
+            if abs(x - TRUNKS[pin][0]) < PIN_CLEAR]
+    assert not near, near
 
 
 def pin_trunks(spread, taken):
     """vinp and vinn at the mirrored pair of x nearest their stubs, PIN_CLEAR from every trunk."""
     xs = [x for v in spread["vinp"].values() for x in v] + [RIGHT - x for v in spread["vinn"].values() for x in v]
-    want, step = snap(sum(xs) / len(xs)), 0.0
-    while True:
+    want = snap(sum(xs) / len(xs))
+    for step in (0.05 * i for i in range(int(RIGHT / 0.05))):
         for x in (want + step, want - step):
             if all(abs(x - t) >= PIN_CLEAR and abs(RIGHT - x - t) >= PIN_CLEAR for t in taken):
                 TRUNKS["vinp"], TRUNKS["vinn"] = [x], [RIGHT - x]
                 taken += [x, RIGHT - x]
                 return
-        step += 0.05
+    raise RuntimeError(f"no mirrored pair of x for the pin trunks keeps {PIN_CLEAR} um from every trunk")
 
 
 # ---------------------------------------------------------------------------

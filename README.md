@@ -112,8 +112,8 @@ every other row was met or pending, with the figures of run I. It took 6509 s. R
 clean clone of commit ae88038 (the same design; the conversion run ends at 19.4 µs, model_int1 and offset
 take coarser step caps, section 7) with an empty HOME: SIGNOFF PASS for int1, SIGNOFF OPEN for adc, every
 row that fails listed in signoff/pending; it took 6668 s. Run P is `signoff sim signoff/adc.toml BENCH
---corner C` and `signoff run signoff/int1.toml` after the input-pin trunks of int1 were moved away from
-ota1's first stage (doc/failures/pin-short-trunk.md), the present drawing; runs I, CI4 and CI5 were made
+--corner C` and `signoff run signoff/int1.toml` after the input-pin trunks of int1 were moved 3 µm clear of
+every other trunk (doc/failures/pin-short-trunk.md), the present drawing; runs I, CI4 and CI5 were made
 on the drawing before, which differs only in the wiring of the two pins and of the rails in the two
 channels under the array. Run CI6 is `.ci/run` in a clean clone of commit 5fdaad9, the present drawing,
 with an empty HOME: SIGNOFF PASS for int1, SIGNOFF OPEN for adc (45 of 48 rows met, the three others
@@ -128,12 +128,12 @@ says otherwise.
 | inl | ≤ 1 LSB | 0.61 LSB | fast | model on the extracted int1, CI6 |
 | power | ≤ 1.0 mW | 0.507 mW | typical | extracted, CI5 |
 | pin_short (project) | ≤ 1 µA | 0.409 µA at slow with vin −0.45 V, peak; 0.172 µA at typical, 0.119 µA at fast | slow | extracted, CI6 |
-| settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0181 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0124 % with x1 ending near 0.13 V | slow | extracted, P |
+| settling, settling_cm025/055/080, settling_x030_*, settling_x034_* (project) | ≤ 0.02 % | 0.0181 %, the worst of 18 transfers (x1 ending near 0.34 V, common mode 0.8 V); 0.0124 % with x1 ending near 0.13 V | slow | extracted, P and CI6 |
 | int1_ron_input, int2_ron_c21 (project) | ≤ 5 kΩ | 0.81 kΩ, 0.49 kΩ, a bootsw copy with 75 fF and no wiring | slow | schematic, I |
 | boot_stress (project) | ≤ 1.32 V | 1.071 V | fast | extracted, I |
 | boot_devices (project) | ≤ 1.32 V | **1.341 V** (open) | fast | extracted, I |
 | noise | ≤ 60 µV | 34.5 µV, ota1's flicker from 3.7 Hz, with an ideal bias, CMFB, VCM and noiseless switches | slow, 105 °C | schematic .noise and kT/C, I |
-| offset | ±6 mV, mean ± 3σ of 10 samples | −1.90 mV to 3.71 mV | typical | extracted, P |
+| offset | ±6 mV, mean ± 3σ of 10 samples | −1.90 mV to 3.71 mV | typical | extracted, P and CI6 |
 | offset_phi2 (project) | ±6 mV, mean ± 3σ of 40 samples | −3.07 mV to 2.73 mV | typical | extracted, I |
 | pd_current, pin_pd (project) | ≤ 5 µA, ≤ 100 nA | 2.47 µA, 5.3 nA | fast | extracted, I |
 | wake_bias, wake_cm | ≤ 1 %, ≤ 5 mV | 0.0007 %, 0.51 mV | all | extracted, I |

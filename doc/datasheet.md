@@ -23,7 +23,7 @@ Every transistor bench of the sign-off simulates the extracted first integrator.
 | CI4 | `.ci/run` in a clean clone of commit 715e37e, the design of run I, with an empty HOME |
 | CI5 | `.ci/run` in a clean clone of commit ae88038, the design of run I with the shorter conversion run and the step caps of model_int1 (0.25 ns) and offset (0.5 ns), with an empty HOME |
 | I | `signoff sim signoff/adc.toml BENCH --corner C` and `signoff run signoff/int1.toml` on int1 with its CMFB refreshed in φ1, m5 80/1 µm, 2.1 pF Miller caps (settle, ota1_loop, wake, noise, stress, pd, model, offset_phi2, offset) |
-| P | the same commands on the present drawing, whose input-pin trunks and rails keep away from ota1's first stage (settle at slow, offset at typical, convert at slow and fast); I, CI4 and CI5 ran on the drawing before, which differs only in that wiring |
+| P | the same commands on the present drawing, whose input-pin trunks keep 3 µm from every other trunk and whose pin rails have only supplies beside them (settle at slow, offset at typical, convert at slow and fast); I, CI4 and CI5 ran on the drawing before, which differs only in that wiring |
 | CI6 | `.ci/run` in a clean clone of commit 5fdaad9, the present drawing, with an empty HOME |
 
 ## 2. Pins
